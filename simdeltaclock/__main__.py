@@ -1,0 +1,5 @@
+"""Command-line entry."""
+
+from simdeltaclock.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,48 @@
+"""simdeltaclock command line"""
+
+import argparse
+import sys
+
+from simdeltaclock.config import ROOT, SpecError
+
+
+def build(args):
+    from simdeltaclock import layout, netlist
+
+    print("build: netlists and benches", flush=True)
+    for path in netlist.build(ROOT):
+        print(f"  wrote {path.relative_to(ROOT)}", flush=True)
+    if args.no_layout:
+        return 0
+    print("build: layouts", flush=True)
+    for path in layout.build(ROOT):
+        print(f"  wrote {path.relative_to(ROOT)}", flush=True)
+    return 0
+
+
+def headroom(args):
+    from simdeltaclock.checks import headroom as check
+
+    return check.main(args)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="simdeltaclock")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    # build
+    step = commands.add_parser("build", help="netlists, benches and layouts into build/")
+    step.add_argument("--no-layout", action="store_true", help="netlists and benches only")
+    step.set_defaults(run=build)
+
+    # headroom
+    step = commands.add_parser("headroom", help="tail and mirror headroom of the OTA at the slow corners")
+    step.add_argument("--corners", default="ss_cold,ss_hot")
+    step.set_defaults(run=headroom)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except SpecError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2

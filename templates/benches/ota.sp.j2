@@ -1,0 +1,61 @@
+* ota bench: open-loop gain, GBW, phase margin and noise of the OTA in the first integrator
+.include ../netlist/ota.spice
+
+* supplies and references
+vdd vdd 0 {vdd}
+vcm vcm 0 {{ modulator.vcm }}
+vib ibx ibias 0
+ib 0 ibx {{ ota.ibias_ua }}u
+
+* differential drive, opened at the gates by the inductors
+vdiff vdiff 0 dc 0 ac 1
+eip ginp vcm vdiff 0 0.5
+ein ginn vcm vdiff 0 -0.5
+cbp ginp gp 1
+cbn ginn gn 1
+lbp gp vgp 1e3
+lbn gn vgn 1e3
+xdut gp gn outp outn vcm ibias vdd 0 ota
+
+* integrator network; the 10 Meg resistors only close the loop at DC
+rinp vgp vcm {{ integrator1.rin_ohm }} noisy=0
+rdacp vgp vcm {{ integrator1.rdac_ohm }} noisy=0
+c1p vgp outn {{ integrator1.c1_pf }}p
+rdcp vgp outn 10meg noisy=0
+rinn vgn vcm {{ integrator1.rin_ohm }} noisy=0
+rdacn vgn vcm {{ integrator1.rdac_ohm }} noisy=0
+c1n vgn outp {{ integrator1.c1_pf }}p
+rdcn vgn outp 10meg noisy=0
+
+* next stage and wiring
+clp outp 0 {{ integrator1.load_pf }}p
+cln outn 0 {{ integrator1.load_pf }}p
+rnp outp vcm {{ integrator1.rnext_ohm }} noisy=0
+rnn outn vcm {{ integrator1.rnext_ohm }} noisy=0
+
+.control
+* operating point and supply current
+op
+let current_ua = 1e6 * (-i(vdd) + abs(i(vib)) + abs(i(vcm)))
+let out_cm_mv = 1e3 * (v(outp) + v(outn)) / 2 - 1e3 * v(vcm)
+print current_ua out_cm_mv
+
+* open-loop gain and loop gain
+ac dec 100 10 10g
+let gain = v(outp) - v(outn)
+let loop = -(v(vgp) - v(vgn))
+let loop_phase = 180 / pi * cph(loop)
+meas ac dc_gain_db find vdb(gain) at=100
+meas ac unity_hz when vdb(gain)=0
+meas ac crossing_hz when vdb(loop)=0
+meas ac crossing_phase find loop_phase at=crossing_hz
+let gbw_mhz = unity_hz / 1e6
+let phase_margin_deg = 180 + crossing_phase
+print dc_gain_db gbw_mhz phase_margin_deg
+
+* input-referred noise
+noise v(outp, outn) vdiff lin 1 100k 100k
+let noise_nv = inoise_spectrum * 1e9
+print noise_nv
+.endc
+.end
