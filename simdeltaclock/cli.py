@@ -26,6 +26,12 @@ def headroom(args):
     return check.main(args)
 
 
+def cost(args):
+    from simdeltaclock.bench import cost as bench
+
+    return bench.main(args)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="simdeltaclock")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -39,6 +45,12 @@ def main(argv=None):
     step = commands.add_parser("headroom", help="tail and mirror headroom of the OTA at the slow corners")
     step.add_argument("--corners", default="ss_cold,ss_hot")
     step.set_defaults(run=headroom)
+
+    # cost
+    step = commands.add_parser("cost", help="seconds per 1000 cycles of the first integrator at 3 and 0.5 ns")
+    step.add_argument("--netlist", default="build/extracted/ota.spice")
+    step.add_argument("--cycles", type=int, default=1000)
+    step.set_defaults(run=cost)
 
     args = parser.parse_args(argv)
     try:

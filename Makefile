@@ -1,0 +1,44 @@
+# simdeltaclock
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all venv build netlists lock pytest signoff test clean
+
+all: venv build
+
+# virtual environment
+$(VENV)/done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e .
+	touch $@
+
+venv: $(VENV)/done
+
+# netlists, benches and layouts
+build: venv
+	$(PYTHON) -m simdeltaclock build
+
+netlists: venv
+	$(PYTHON) -m simdeltaclock build --no-layout
+
+# locked specification files
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# tests, sign-off and open items
+pytest: venv
+	$(PYTHON) -m pytest
+
+signoff: build
+	signoff run signoff/modulator.toml
+
+test: build pytest signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

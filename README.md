@@ -1,0 +1,49 @@
+# simdeltaclock
+
+simdeltaclock sizes and builds a clocked continuous-time delta-sigma front end on IHP SG13G2 at 1.2 V. It turns `design/spec.toml` into sized devices, SPICE netlists, ngspice testbenches and Magic layouts for two blocks: a second-order CIFB modulator (one-bit quantizer, NRZ DAC, fs = 32 MHz, BW = 250 kHz) and the 32 MHz Pierce crystal oscillator that clocks it. Every figure must hold from 1.08 to 1.32 V and from -40 to 125 C.
+
+The first cell, the fully differential OTA of the first integrator, is built today. The loop synthesis, the rest of the modulator and the oscillator are still open, and `signoff/pending` lists every item that is not built or not met yet.
+
+## Setting up
+
+On a fresh machine, run one of these from the repository's root:
+
+| Command | What it does |
+|---|---|
+| `make` | creates the virtual environment in `.venv`, installs the package, and runs the main job on the default design: every netlist, testbench and layout into `build/` |
+| `make test` | does the same, then runs the tests, signs off every block with `signoff run`, and prints `signoff/pending`. This is what CI runs |
+
+`make build` rebuilds the netlists and layouts alone, and `make lock` copies the locked specification files into `signoff/`.
+
+## Tools
+
+The project needs these tools of the machine image. None of them is installed by the project.
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 with the kit's OSDI models | every simulation (`PDK=ihp-sg13g2`, the kit's `.spiceinit`) |
+| Magic with the kit's tech files | layouts drawn by the kit's device generators |
+| KLayout and its Python module | the EXTBlock layer over rppd bodies, and the kit's DRC and LVS decks |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the benches on the extracted netlists at every corner |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
+
+The Python packages are numpy, scipy, jinja2, pandas, matplotlib and pytest, all installed from PyPI into `.venv`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `simdeltaclock build` | writes `build/netlist/*.spice`, `build/benches/*.sp` and `build/gds/*.gds` |
+| `simdeltaclock headroom` | runs the OTA's operating point at ss_cold and ss_hot and checks every tail and mirror |
+
+Run them as `.venv/bin/python -m simdeltaclock COMMAND`. Every ngspice run of the tool sets `PDK=ihp-sg13g2`, uses the kit's `.spiceinit`, runs in its own folder with one thread and a fixed seed, and fails when its log holds an error line or a failed measure, whatever the exit code.
+
+## Documents
+
+| Page | Contents |
+|---|---|
+| `doc/ota.rst` | the OTA's topology, hand calculation and results |
+| `doc/layout.rst` | how the layouts are drawn |
+| `doc/budget.rst` | the measured cost of a transient and the CI times |
+| `doc/design_review.rst` | the findings of the design review and the test or run that covers each |
