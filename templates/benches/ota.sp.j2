@@ -15,7 +15,8 @@ cbp ginp gp 1
 cbn ginn gn 1
 lbp gp vgp 1e3
 lbn gn vgn 1e3
-xdut gp gn outp outn vcm ibias vdd 0 ota
+vcmac vcmpin vcm dc 0 ac 0
+xdut gp gn outp outn vcmpin ibias vdd 0 ota
 
 * integrator network; the 10 Meg resistors only close the loop at DC
 rinp vgp vcm {{ integrator1.rin_ohm }} noisy=0
@@ -52,6 +53,20 @@ meas ac crossing_phase find loop_phase at=crossing_hz
 let gbw_mhz = unity_hz / 1e6
 let phase_margin_deg = 180 + crossing_phase
 print dc_gain_db gbw_mhz phase_margin_deg
+
+* common-mode loop gain, T = H / (1 - H) from the response to the vcm pin alone
+alter vdiff acmag=0
+alter vcmac acmag=1
+ac dec 100 10 10g
+let cm_response = (v(outp) + v(outn)) / 2
+let cm_loop = cm_response / (1 - cm_response)
+let cm_loop_phase = 180 / pi * cph(cm_loop)
+meas ac cm_crossing_hz when vdb(cm_loop)=0
+meas ac cm_crossing_phase find cm_loop_phase at=cm_crossing_hz
+let cm_phase_margin_deg = 180 + cm_crossing_phase
+print cm_phase_margin_deg
+alter vcmac acmag=0
+alter vdiff acmag=1
 
 * input-referred noise
 noise v(outp, outn) vdiff lin 1 100k 100k

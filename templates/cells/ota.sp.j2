@@ -7,6 +7,8 @@
 * bias
 {{- mos("xmb", "ibias", "ibias", "vss", "vss", nmos, ota.bias) }}
 {{- mos("xmt", "tail", "ibias", "vss", "vss", nmos, ota.tail) }}
+{{- mos("xmnb", "pbias", "ibias", "vss", "vss", nmos, ota.pbias_sink) }}
+{{- mos("xmpb", "pbias", "pbias", "vdd", "vdd", pmos, ota.pbias) }}
 
 * input pair, common-centroid quad
 {%- for unit in range(ota.pair.units) %}
@@ -14,9 +16,11 @@
 {{- mos("xm2" ~ "ab"[unit], "d1p", "inn", "tail", "vss", nmos, ota.pair) }}
 {%- endfor %}
 
-* first-stage loads
-{{- mos("xm3", "d1n", "cmfb", "vdd", "vdd", pmos, ota.load) }}
-{{- mos("xm4", "d1p", "cmfb", "vdd", "vdd", pmos, ota.load) }}
+* first-stage loads, fixed part and common-mode trim
+{{- mos("xm3", "d1n", "pbias", "vdd", "vdd", pmos, ota.load) }}
+{{- mos("xm4", "d1p", "pbias", "vdd", "vdd", pmos, ota.load) }}
+{{- mos("xm3c", "d1n", "cmfb", "vdd", "vdd", pmos, ota.load_trim) }}
+{{- mos("xm4c", "d1p", "cmfb", "vdd", "vdd", pmos, ota.load_trim) }}
 
 * second stage
 {{- mos("xm6a", "outp", "d1n", "vdd", "vdd", pmos, ota.second) }}
