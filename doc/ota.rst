@@ -1,7 +1,9 @@
 OTA of the first integrator
 ===========================
 
-The OTA is a fully differential two-stage Miller amplifier. An NMOS pair (xm1, xm2) with a tail current source (xmt) drives PMOS loads (xm3, xm4), and PMOS common-source stages (xm6a, xm6b) with NMOS current sinks (xm7a, xm7b) drive the outputs. Each side is compensated by a cap_cmim Miller capacitor in series with an rppd nulling resistor. The common-mode feedback is continuous-time: two NMOS pairs compare each output with vcm, and their summed current sets the gate of the first-stage loads through the diode xmd1. Every current is mirrored from the ``ibias`` pin, which sinks 10 uA into the diode xmb.
+The OTA is a fully differential two-stage Miller amplifier. An NMOS pair (xm1, xm2) with a tail current source (xmt) drives PMOS loads, and PMOS common-source stages (xm6a, xm6b) with NMOS current sinks (xm7a, xm7b) drive the outputs. Each side is compensated by a cap_cmim Miller capacitor in series with an rppd nulling resistor. Every current is mirrored from the ``ibias`` pin, which sinks 10 uA into the diode xmb.
+
+Each first-stage load is split in two. The long device xm3 (xm4) carries about two thirds of the current from a fixed gate bias (pbias, from xmnb and the diode xmpb). The short device xm3c (xm4c) carries the rest and is driven by the common-mode feedback. Two NMOS pairs compare each output with vcm, and their summed current sets the gate of the trim devices through the diode xmd1. The long fixed loads keep the flicker noise low, and the short trim devices keep the pole at the feedback node well above the common-mode loop's crossover. With the whole load on the feedback node, that pole sat near 5 MHz and the common-mode phase margin fell to between 0 and 21 degrees.
 
 The input pair is NMOS because every virtual ground sits at vcm = 0.6 V, which leaves a PMOS pair no headroom for its tail at 1.08 V and -40 C.
 
@@ -23,37 +25,48 @@ A rise of inp raises outp.
 Requirements
 ------------
 
-The first reference thesis (Wideband Analog-to-Digital Converter Design for Power Amplifiers Linearization, section III.5) asks for at least 40 dB of DC gain and a gain-bandwidth of 2 pi fs in rad/s. The project asks for more bandwidth: a unity-gain frequency of at least 1.5 fs (48 MHz), a DC gain of at least 40 dB and a phase margin of at least 60 degrees, at every corner, with the first integrator's own load. These are the rows ``ota_dc_gain``, ``ota_gbw`` and ``ota_phase_margin`` of ``signoff/modulator.toml``.
+The first reference thesis (Wideband Analog-to-Digital Converter Design for Power Amplifiers Linearization, section III.5) asks for at least 40 dB of DC gain and a gain-bandwidth of 2 pi fs in rad/s. The project asks for more bandwidth. These rows of ``signoff/modulator.toml`` must hold at every corner on the extracted netlist, with the first integrator's own load:
 
-The load in the bench is that of the first integrator: Rin = Rdac = 100 kOhm from each virtual ground, C1 = 1 pF from each output back to its virtual ground, 0.2 pF of wiring and next-stage capacitance, and the 100 kOhm coupling resistor of the second integrator at each output.
+=======================  ===============  ====================================================
+Row                      Limit            Figure
+=======================  ===============  ====================================================
+ota_dc_gain              >= 40 dB         open-loop differential gain at 100 Hz
+ota_gbw                  >= 48 MHz        unity-gain frequency of the open-loop gain (1.5 fs)
+ota_phase_margin         >= 60 deg        phase margin of the integrator's loop gain
+ota_cm_phase_margin      >= 60 deg        phase margin of the common-mode loop
+ota_cm_offset            -50 to 50 mV     output common mode against vcm
+=======================  ===============  ====================================================
+
+The testbench (``templates/benches/ota.sp.j2``) places the OTA in the first integrator: Rin = Rdac = 100 kOhm from each virtual ground, C1 = 1 pF from each output back to its virtual ground, 0.2 pF of wiring and next-stage capacitance, and the 100 kOhm coupling resistor of the second integrator at each output. A 10 MOhm resistor across each C1 closes the loop at DC. The loop is opened at the OTA's gates by 1 kH inductors, so the open-loop gain and the loop gain are read in one .ac run. The common-mode loop gain T comes from the response H of the output common mode to the vcm pin alone, as T = H / (1 - H), so no node inside the cell has to be opened. The input noise density is read at 100 kHz from .noise.
 
 Hand calculation
 ----------------
 
 The sizes in ``design/modulator.toml`` come from this calculation. The gm/ID tables of the sizing tool will replace it.
 
-1. The tail carries 20 uA, so each input device carries 10 uA. Each side is two units of 5/2 um (W/L = 5 in all). Near weak inversion gm/ID is about 15 /V, so gm1 is about 150 uS.
-2. The Miller capacitor sets the unity-gain frequency, GBW = gm1 / (2 pi Cc). At 125 C gm/ID falls by about a quarter, and cap_cmim at wcs is about 10 % larger, so the typical GBW is set near twice the 48 MHz bound. A 12 x 12 um cap_cmim gives Cc = 144 um2 x 1.5 fF/um2 + 48 um x 0.19 fF/um = 0.225 pF, and GBW = 150 uS / (2 pi 0.225 pF) = 106 MHz.
-3. The second pole is gm6 / CL. The output sees 0.2 pF of load, C1 in series with the virtual ground's capacitance (about 0.1 pF), the drain capacitances and the common-mode sense gates, about 0.35 pF in all. For 60 degrees the second pole must lie at about 2.2 GBW, so gm6 >= 2 pi x 2.2 x 106 MHz x 0.35 pF = 510 uS. Each second stage carries 55 uA (mirror ratio 5.5 from the 10 uA diode), and the 40/0.5 um PMOS gives about 700 uS.
+1. The tail carries 20 uA, so each input device carries 10 uA. Each side is two units of 8/2 um. Near weak inversion gm/ID is about 17 /V, so gm1 is about 170 uS (the .op at tt gives 2 x 85 uS).
+2. The Miller capacitor sets the unity-gain frequency, GBW = gm1 / (2 pi Cc). At 125 C gm/ID falls by about a quarter, and cap_cmim at wcs is about 10 % larger, so the typical GBW is set near 1.8 times the 48 MHz bound. A 14 x 14 um cap_cmim gives Cc = 196 um2 x 1.5 fF/um2 + 56 um x 0.19 fF/um = 0.305 pF, and GBW = 170 uS / (2 pi 0.305 pF) = 89 MHz.
+3. The second pole is gm6 / CL. The output sees 0.2 pF of load, C1 in series with the virtual ground's capacitance (about 0.15 pF), the drain capacitances and the common-mode sense gates, about 0.4 pF in all. For 60 degrees the second pole must lie at about 2.2 GBW, so gm6 >= 2 pi x 2.2 x 89 MHz x 0.4 pF = 490 uS. Each second stage carries 55 uA (mirror ratio 5 from the 10 uA diode, plus channel-length modulation at its higher VDS), and the 40/0.5 um PMOS gives 715 uS.
 4. The nulling resistor is set to about 3/gm6, so the Miller zero moves into the left half plane and adds phase. An rppd of 0.5 x 8 um is 16 squares at 260 Ohm, about 4.2 kOhm with its heads.
-5. The DC gain is (gm1 / (gds1 + gds3)) (gm6 / (gds6 + gds7 + 1/Rnext)). The .op at tt gives gm1 = 144 uS, gds1 + gds3 = 5.3 uS, gm6 = 715 uS and gds6 + gds7 + 10 uS = 35 uS, so A0 = 27 x 20, or 54.7 dB.
-6. The common-mode sense pairs run with a larger overdrive (2/2 um at 2.5 uA), so their summed current stays linear over the output swing. The loop through them is about seven times slower than the differential loop, because their gm and the mirror ratio of 2 give about 35 uS against gm1.
+5. The DC gain is (gm1 / (gds1 + gds3 + gds3c)) (gm6 / (gds6 + gds7 + 1/Rnext)). The .op at tt gives 170 uS / 5.9 uS = 29 and 715 uS / 34.8 uS = 20.5, so A0 = 595, or 55.5 dB, against 55.4 dB from .ac.
+6. The common-mode sense pairs (4/1 um at 2.5 uA each) feed the diode xmd1 (12/1 um at 5 uA), and the trim devices (8/1 um) mirror two thirds of it, about 3.3 uA per side. The fixed loads (11.5/4 um) take the other 6.5 uA. Their ratio to xmpb was set from the .op, because the NMOS mirrors off ibias carry about 10 % more than their width ratio at their higher VDS. The common-mode loop crosses over at about gm_cm x 2/3 / (2 pi Cc) = 51 uS x 0.67 / (2 pi 0.305 pF) = 18 MHz, and the pole at the feedback node lies at about gm_d1 / C = 77 uS / (2 pi 0.15 pF) = 80 MHz.
+7. Headroom decides the pair and tail sizes. At ss, 125 C, every mirror off ibias has a VDSsat of about 0.2 V. The 8/2 input units and the 4/1 common-mode pairs keep their sources high enough that the tails xmt, xmta and xmtb keep more than 50 mV above VDSsat (``simdeltaclock headroom``).
 
-The supply current is 20 uA in the tail, 2 x 55 uA in the second stages, 10 uA in the common-mode pairs and 10 uA in the bias diode, about 150 uA.
+The supply current is 20 uA in the tail, 2 x 55 uA in the second stages, 10 uA in the common-mode pairs, 5 uA in the pbias branch and 10 uA in the bias diode, about 155 uA.
 
 Results
 -------
 
 The run ``signoff sim signoff/modulator.toml ota --schematic`` on the schematic gave:
 
-========  ==========  ========  ================  ============  ==================
-Corner    DC gain dB  GBW MHz   Phase margin deg  Current uA    Noise nV/rtHz 100k
-========  ==========  ========  ================  ============  ==================
-tt        54.9        90.5      73.8              150.0         38.4
-ss_hot    51.6        69.2      68.7              148.4         51.8
-ss_cold   54.6        104.8     80.3              146.0         32.3
-ff_hot    54.2        65.5      78.2              153.7         49.0
-ff_cold   57.5        129.3     67.3              152.5         29.8
-========  ==========  ========  ================  ============  ==================
+========  ==========  ========  ================  ===========  =========  ==========  ==================
+Corner    DC gain dB  GBW MHz   Phase margin deg  CM PM deg    CM mV      Current uA  Noise nV/rtHz 100k
+========  ==========  ========  ================  ===========  =========  ==========  ==================
+tt        55.4        85.1      79.5              75.2         0.3        156.0       24.8
+ss_hot    51.8        63.7      72.8              75.7         16.4       155.3       33.9
+ss_cold   55.1        103.9     86.4              78.3         2.2        151.8       20.9
+ff_hot    54.8        60.4      83.5              78.0         1.7        160.1       31.7
+ff_cold   58.5        126.1     73.0              68.9         -10.4      158.5       18.9
+========  ==========  ========  ================  ===========  =========  ==========  ==================
 
-The noise is the differential input-referred density at 100 kHz, flicker included. At 49 to 52 nV/rtHz at the hot corners it is above the roughly 39 nV/rtHz that the modulator's noise budget leaves the first OTA at ff_hot. The input pair and the loads must grow in area for flicker noise when the sizing tool sizes them from .noise, which is the open row ``sizing:ota_gbw`` of ``signoff/pending``.
+The noise is the differential input-referred density at 100 kHz, flicker included. The modulator's noise budget leaves the first OTA about 39 nV/rtHz at ff_hot.
