@@ -3,7 +3,9 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PDK := ihp-sg13g2
-export PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must point at the folder that holds ihp-sg13g2)
+endif
 
 .PHONY: all venv build netlists lock pytest signoff test clean
 

@@ -60,7 +60,9 @@ class Result(NamedTuple):
 
 
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not os.environ.get("PDK_ROOT"):
+        raise SimulationError("PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"])
 
 
 def kit_folder():

@@ -82,8 +82,8 @@ def test_missing_figure_fails(tmp_path):
 def test_osdi_load_errors_are_caught():
     print("scan the log lines of a failed OSDI load", flush=True)
     log = (
-        'Error opening osdi lib "/opt/pdk/nokit/libs.tech/ngspice/osdi/psp103.osdi": No such file or directory!\n'
-        "Error: Library /opt/pdk/nokit/libs.tech/ngspice/osdi/psp103.osdi couldn't be loaded!\n"
+        'Error opening osdi lib "/pdk/nokit/libs.tech/ngspice/osdi/psp103.osdi": No such file or directory!\n'
+        "Error: Library /pdk/nokit/libs.tech/ngspice/osdi/psp103.osdi couldn't be loaded!\n"
         "vgs_mv = 4.19e+02\n"
     )
     assert len(spice.errors(log)) == 2

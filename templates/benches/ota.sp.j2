@@ -11,10 +11,10 @@ ib 0 ibx {{ ota.ibias_ua }}u
 vdiff vdiff 0 dc 0 ac 1
 eip ginp vcm vdiff 0 0.5
 ein ginn vcm vdiff 0 -0.5
-cbp ginp gp 1
-cbn ginn gn 1
-lbp gp vgp 1e3
-lbn gn vgn 1e3
+cbp ginp gp 1u
+cbn ginn gn 1u
+lbp gp vgp 1e6
+lbn gn vgn 1e6
 vcmac vcmpin vcm dc 0 ac 0
 xdut gp gn outp outn vcmpin ibias vdd 0 ota
 
