@@ -9,7 +9,7 @@ from simdeltaclock.config import ROOT, SpecError, load_spec, need
 BENCH = ROOT / "build" / "benches" / "ota.sp"
 RUNS = ROOT / "build" / "runs" / "headroom"
 
-# The diodes xmb, xmd1 and xmd2 are saturated by construction. They are listed so that
+# The diodes xmb, xmpb, xmd1 and xmd2 are saturated by construction. They are listed so that
 # their operating point can be read beside the mirrors.
 DEVICES = (
     ("xmb", "nmos", "bias diode"),
@@ -18,8 +18,12 @@ DEVICES = (
     ("xm7b", "nmos", "second-stage sink"),
     ("xmta", "nmos", "cmfb tail"),
     ("xmtb", "nmos", "cmfb tail"),
+    ("xmnb", "nmos", "pbias sink"),
     ("xm3", "pmos", "first-stage load"),
     ("xm4", "pmos", "first-stage load"),
+    ("xm3c", "pmos", "first-stage trim"),
+    ("xm4c", "pmos", "first-stage trim"),
+    ("xmpb", "pmos", "pbias diode"),
     ("xmd1", "pmos", "cmfb diode"),
     ("xmd2", "pmos", "cmfb diode"),
 )
