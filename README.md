@@ -28,7 +28,7 @@ The project needs these tools of the machine image. None of them is installed by
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
 
-The Python packages are numpy, scipy, jinja2, pandas, matplotlib and pytest, all installed from PyPI into `.venv`.
+The Python packages are numpy, scipy, jinja2, pandas, matplotlib and pytest, all installed from PyPI into `.venv`, and klayout, whose module the layout build runs to add EXTBlock and to read the GDS back. Set `PYTHON_EXE` to use another Python that has the klayout module.
 
 ## Commands
 
@@ -36,6 +36,7 @@ The Python packages are numpy, scipy, jinja2, pandas, matplotlib and pytest, all
 |---|---|
 | `simdeltaclock build` | writes `build/netlist/*.spice`, `build/benches/*.sp` and `build/gds/*.gds` |
 | `simdeltaclock headroom` | runs the OTA's operating point at ss_cold and ss_hot and checks every tail and mirror |
+| `simdeltaclock cost` | times a transient of the first integrator for 1000 cycles at 3 ns and 0.5 ns steps (`doc/budget.rst`) |
 
 Run them as `.venv/bin/python -m simdeltaclock COMMAND`. Every ngspice run of the tool sets `PDK=ihp-sg13g2`, uses the kit's `.spiceinit`, runs in its own folder with one thread and a fixed seed, and fails when its log holds an error line or a failed measure, whatever the exit code.
 
