@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, and a second reading of the plan and the specification followed. This table keeps every finding with its fix and the test or run that covers it. Where that test or run is not built yet, the finding has its own row in ``signoff/pending``.
+Two readings of the plan and the specification, one before any design work and one after, found the cases below. This page keeps every finding with its fix and the test or run that covers it. Where that test or run is not built yet, the finding has its own row in ``signoff/pending``.
 
 First review
 ------------

@@ -47,19 +47,15 @@ def test_empty_netlist_fails():
         netlist.check_devices("* nothing\n")
 
 
-def test_unknown_kit_fails(tmp_path):
-    print("a specification naming the kit nokit", flush=True)
+@pytest.mark.parametrize("old, new, field", [
+    ('kit = "ihp-sg13g2"', 'kit = "nokit"', "kit"),
+    ("fs_hz = 32e6\n", "", "fs_hz"),
+])
+def test_bad_spec_names_its_field(tmp_path, old, new, field):
+    print(f"a specification with '{old.strip()}' changed to '{new.strip()}'", flush=True)
     path = tmp_path / "spec.toml"
-    path.write_text(open(netlist.ROOT / "design" / "spec.toml").read().replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
-    with pytest.raises(SpecError, match="kit"):
-        load_spec(path)
-
-
-def test_missing_field_fails(tmp_path):
-    print("a specification without fs_hz", flush=True)
-    path = tmp_path / "spec.toml"
-    path.write_text(open(netlist.ROOT / "design" / "spec.toml").read().replace("fs_hz = 32e6\n", ""))
-    with pytest.raises(SpecError, match="fs_hz"):
+    path.write_text(open(netlist.ROOT / "design" / "spec.toml").read().replace(old, new))
+    with pytest.raises(SpecError, match=field):
         load_spec(path)
 
 
