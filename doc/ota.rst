@@ -57,16 +57,18 @@ The supply current is 20 uA in the tail, 2 x 55 uA in the second stages, 10 uA i
 Results
 -------
 
-The run ``signoff sim signoff/modulator.toml ota --schematic`` on the schematic gave:
+The run ``signoff run signoff/modulator.toml`` simulated the ota bench on the netlist that Magic extracted from the layout (``doc/layout.rst``) and gave:
 
 ========  ==========  ========  ================  ===========  =========  ==========  ==================
 Corner    DC gain dB  GBW MHz   Phase margin deg  CM PM deg    CM mV      Current uA  Noise nV/rtHz 100k
 ========  ==========  ========  ================  ===========  =========  ==========  ==================
-tt        55.4        85.1      79.5              75.2         0.3        156.0       24.8
-ss_hot    51.8        63.7      72.8              75.7         16.4       155.3       33.9
-ss_cold   55.1        103.9     86.4              78.3         2.2        151.8       20.9
-ff_hot    54.8        60.4      83.5              78.0         1.7        160.1       31.7
-ff_cold   58.5        126.1     73.0              68.9         -10.4      158.5       18.9
+tt        55.4        84.0      78.9              74.3         1.8        156.1       24.9
+ss_hot    51.8        62.8      72.3              74.7         18.4       155.4       34.0
+ss_cold   55.1        102.7     85.7              77.5         3.4        151.9       20.9
+ff_hot    54.8        59.7      83.0              77.2         4.0        160.3       31.8
+ff_cold   58.5        123.9     72.5              67.9         -9.0       158.6       18.9
 ========  ==========  ========  ================  ===========  =========  ==========  ==================
 
 The noise is the differential input-referred density at 100 kHz, flicker included. The modulator's noise budget leaves the first OTA about 39 nV/rtHz at ff_hot.
+
+The same run simulated 30 mismatch seeds at tt. The phase margin stayed between 78.5 and 79.2 degrees. The output common mode spread from -83.3 to +33.5 mV, which misses the row ``ota_cm_offset_mismatch`` (+-50 mV) on one seed, so that row is listed in ``signoff/pending``. The common mode follows the current balance of the first stage, because the trim devices correct it with only about 28 uS (35.6 mV per uA of CMFB diode current, from the 30 seeds on the schematic). On the schematic the pbias mirror xmnb (4/2 um) correlates most with the offset. A twin of the bias diode in its place (8/2 um, 10 uA) reduced the spread only from 12.8 to 10.1 mV rms for 5.6 uA more, so it was not taken. Larger mirror units or a CMFB amplifier with voltage gain are the fixes left to try.
