@@ -9,8 +9,8 @@ First review
 =====  ========  ==========================================================================  =============================================================  ===========================================================
 Case   Severity  Failing case                                                                Fix                                                            Covered by
 =====  ========  ==========================================================================  =============================================================  ===========================================================
-R1     serious   A k0 path driven by y[n] and the inverse of y[n-1] adds (k0/2)(z^-1 +       RZ k0 pulse from the falling edge to the next rising edge,     pending ``review:R1``
-                 z^-2), a pole at 1.24 and 64 dB instead of 71 dB at -6 dBFS.                weight 2 k0, built from the retimed and re-sampled bit
+R1     serious   A k0 path driven by y[n] and the inverse of y[n-1] adds (k0/2)(z^-1 +       RZ k0 pulse from the falling edge to the next rising edge,     ``tests/test_loop_ct.py`` for the mapping;
+                 z^-2), a pole at 1.24 and 64 dB instead of 71 dB at -6 dBFS.                weight 2 k0, built from the retimed and re-sampled bit         the ideal model is pending ``review:R1``
 R2     serious   A PMOS input pair leaves its tail between +72 and -27 mV at ss, -40 C,      NMOS input pair, area sized for flicker noise                  ``simdeltaclock headroom`` and ``tests/test_headroom.py``;
                  1.08 V, with the virtual grounds at 0.6 V.                                                                                                 the sndr bench at ss_cold is pending ``modulator:spec:peak_sndr``
 R3     serious   The Hann window puts half of a DC offset into bin 1, so 0.3 mV of offset    FFT removes the mean, band starts at bin 3, offset reported    pending ``review:R3``
@@ -30,7 +30,7 @@ R10    serious   The start-up bench needed 32k to 64k cycles per corner.        
 R11    minor     The jitter loss from two decorrelated runs was negative in a third of       Loss computed within one run from the applied edge offsets     pending ``review:R11``
                  runs.
 R12    minor     The flip-flop and DAC inverter add 0.1 to 0.3 ns to the Ts/2 delay.         Delay taken from the extracted netlist                         pending ``review:R12``
-R13    minor     Lee's criterion costs about 2.7 dB of SQNR.                                 (1 - z^-1)^2 by default, bounded NTF as an option              pending ``review:R13``
+R13    minor     Lee's criterion costs about 2.7 dB of SQNR.                                 (1 - z^-1)^2 by default, bounded NTF as an option              ``tests/test_loop_ntf.py``
 R14    minor     rppd rises at hot and wcs, so resistor noise takes 62 % of the budget at    Noise budget at every corner                                   pending ``review:R14``
                  ff_hot.
 R15    minor     The jitter relation misses the factor 2 of both sidebands and the aliased   sigma_phi^2 = 2 x integral of L(f), floor folded with the      pending ``review:R15``

@@ -32,6 +32,12 @@ def cost(args):
     return bench.main(args)
 
 
+def loop(args):
+    from simdeltaclock.loop import report
+
+    return report.main(args)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="simdeltaclock")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -51,6 +57,12 @@ def main(argv=None):
     step.add_argument("--netlist", default="build/extracted/ota.spice")
     step.add_argument("--cycles", type=int, default=1000)
     step.set_defaults(run=cost)
+
+    # loop
+    step = commands.add_parser("loop", help="NTF, CIFB and CT loop coefficients, STF and RSTF, with plots in build/loop")
+    step.add_argument("--spec", help="specification file, design/spec.toml by default")
+    step.add_argument("--out", help="folder for the plots, build/loop by default")
+    step.set_defaults(run=loop)
 
     args = parser.parse_args(argv)
     try:

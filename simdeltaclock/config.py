@@ -1,5 +1,6 @@
 """Design data"""
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -28,6 +29,13 @@ def need(table, key, where):
     return table[key]
 
 
+def number(table, key, where):
+    value = need(table, key, where)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(f"{where}: field '{key}' = {value!r} is not a number")
+    return float(value)
+
+
 def load_spec(path=None):
     path = Path(path) if path else ROOT / "design" / "spec.toml"
     spec = read_toml(path)
@@ -43,6 +51,14 @@ def load_spec(path=None):
     for key in ("fs_hz", "bw_hz", "vcm", "vrefp", "vrefn", "ibias_ua"):
         need(modulator, key, f"{path} [modulator]")
     need(spec, "devices", path)
+
+    # check the sampling rate against the band
+    fs_hz = number(modulator, "fs_hz", f"{path} [modulator]")
+    bw_hz = number(modulator, "bw_hz", f"{path} [modulator]")
+    if fs_hz <= 0 or bw_hz <= 0:
+        raise SpecError(f"{path} [modulator]: fields 'fs_hz' and 'bw_hz' must be above 0")
+    if bw_hz >= fs_hz / 2:
+        raise SpecError(f"{path} [modulator]: field 'bw_hz' = {bw_hz:g} is at or above fs_hz / 2 = {fs_hz / 2:g}")
     return spec
 
 

@@ -2,7 +2,7 @@
 
 simdeltaclock sizes and builds a clocked continuous-time delta-sigma front end on IHP SG13G2 at 1.2 V. It turns `design/spec.toml` into sized devices, SPICE netlists, ngspice testbenches and Magic layouts for two blocks: a second-order CIFB modulator (one-bit quantizer, NRZ DAC, fs = 32 MHz, BW = 250 kHz) and the 32 MHz Pierce crystal oscillator that clocks it. Every figure must hold from 1.08 to 1.32 V and from -40 to 125 C.
 
-The first cell, the fully differential OTA of the first integrator, is built today. The loop synthesis, the rest of the modulator and the oscillator are still open, and `signoff/pending` lists every item that is not built or not met yet.
+The loop synthesis and its continuous-time mapping are built, and so is the first cell, the fully differential OTA of the first integrator. The behavioural loop, the rest of the modulator and the oscillator are still open, and `signoff/pending` lists every item that is not built or not met yet.
 
 ## Setting up
 
@@ -34,6 +34,7 @@ The Python packages are numpy, scipy, jinja2, pandas, matplotlib and pytest, all
 
 | Command | What it does |
 |---|---|
+| `simdeltaclock loop` | synthesises the NTF, realises the CIFB coefficients, maps them to continuous time with the half-sample delay and the k0 pulse, prints the loop report and writes the plots to `build/loop/` (`doc/loop.rst`) |
 | `simdeltaclock build` | writes `build/netlist/*.spice`, `build/benches/*.sp` and `build/gds/*.gds` |
 | `simdeltaclock headroom` | runs the OTA's operating point at ss_cold and ss_hot and checks every tail and mirror |
 | `simdeltaclock cost` | times a transient of the first integrator for 1000 cycles at 3 ns and 0.5 ns steps (`doc/budget.rst`) |
@@ -44,6 +45,7 @@ Run them as `.venv/bin/python -m simdeltaclock COMMAND`. Every ngspice run of th
 
 | Page | Contents |
 |---|---|
+| `doc/loop.rst` | the NTF, the CIFB and CT coefficients, the STF options and the RC values |
 | `doc/ota.rst` | the OTA's topology, hand calculation and results |
 | `doc/layout.rst` | how the layouts are drawn |
 | `doc/budget.rst` | the measured cost of a transient and the CI times |
