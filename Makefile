@@ -20,8 +20,9 @@ $(VENV)/done: pyproject.toml
 
 venv: $(VENV)/done
 
-# netlists, benches and layouts
+# loop report, netlists, benches and layouts
 build: venv
+	$(PYTHON) -m simdeltaclock loop
 	$(PYTHON) -m simdeltaclock build
 
 netlists: venv
