@@ -107,3 +107,54 @@ filtering   CT     1.00000   -0.002 dB at 250 kHz         -26.182 dB at 250 kHz
 ==========  =====  ========  ===========================  ====================================
 
 With the half-sample delay, the unity STF of the CT loop attenuates the input in band no better than the filtering STF, and its out-of-band gain is 12.9 dB, which can overload the quantizer with an out-of-band signal. The design therefore keeps the filtering STF. With d = 0 the unity STF of the CT loop would reach -32.185 dB in band at an out-of-band gain of 12.195 dB.
+
+Behavioural loop and stability check
+------------------------------------
+
+The behavioural loop (``simdeltaclock.loop.behave``) simulates the CT loop as the circuit builds it. The comparator samples x2 on the rising edge at n Ts. The DAC carries y[n-1] up to (n + d) Ts and y[n] after it, and the k0 resistors carry k0 / (1 - d) (y[n] - y[n-1]) from (n + d) Ts to (n + 1) Ts. Between these edges every input except the sine is constant, so the states are carried from edge to edge exactly with matrix exponentials. The sine generator is appended to the state equations as two more states, so the input is integrated exactly as well and needs no hold. A ramp holds its amplitude over each cycle. The DAC levels are +-1 and 0 dBFS is a sine of amplitude 1, because Rin equals Rdac. The largest \|x\| within each cycle is taken on eight points on each side of the DAC edge.
+
+``behave.tone`` runs a coherent tone at tone_bin fs / cycles after 512 settling cycles, and ``behave.ramp`` raises the level linearly in dB from -8 to 0 dBFS with a tone at fs / 640 (50 kHz). The phase is that of the tone at the start of the settling cycles. These options model the circuit's errors, and every random draw has a fixed seed.
+
+============  ==========================================================================================
+Option        Effect
+============  ==========================================================================================
+rc_scale      every RC path coefficient, k0 included, is divided by it (0.81 and 1.21 are the RC corners)
+dc_gain       OTA DC gain A0 in V/V, so each integrator leaks at sigma / A0 (eq. III.13)
+gbw_hz        OTA GBW, so each integrator output follows through a pole at GBW + sigma with a gain of GBW / (GBW + sigma) (eq. III.14)
+jitter_s      rms of a Gaussian offset on each DAC edge, returned per cycle in ``edges_s``
+============  ==========================================================================================
+
+Here sigma is the sum of the coefficients of all paths into the integrator, times fs, because every resistor loads the virtual ground. It is 2 fs for the first integrator and 6.5 fs for the second, where both k0 resistors count. The two equations are those of Wideband Analog-to-Digital Converter Design for Power Amplifiers Linearization, section III.2.1, applied one after the other with 1/RC replaced by sigma. The GBW is in rad/s in these equations.
+
+SNDR and maximum stable input
+-----------------------------
+
+Every SNDR of the project comes from ``simdeltaclock.bench.fft``. The record must hold a power of two of samples with a coherent tone. Its mean is removed and reported on its own as the offset, and a Hann window is applied. The band runs from bin 3 to floor(BW N / fs), so the DC term and its window leakage are left out. The signal is the tone bin and two bins on each side, and harmonics count as noise. A tone off its bin is refused when its window skirt outside the five signal bins exceeds 1 % of the in-band noise, because that skirt would pass for noise. You can run the same definition on a wrdata file or a file with one value per line:
+
+.. code-block:: sh
+
+   python -m simdeltaclock.bench.fft record.txt --full-scale 0.6
+
+It prints ``sndr_db``, ``signal_dbfs``, ``offset``, ``tone_bin``, ``first_bin`` and ``last_bin``, and exits with 1 and a message for an empty, garbled or non-coherent record.
+
+The maximum stable input (MSA) is read from a ramp by ``simdeltaclock.bench.overload.msa``. A cycle is unstable when an integrator's peak leaves its bound or the output holds one value for more than 32 cycles. The MSA is the level of the first unstable cycle less 0.5 dB, or the last level less 0.5 dB when no cycle is unstable. No SNDR enters the verdict. For the ideal loop the bounds are 6 on x1 and 12 on x2, close to twice the peak swing of a -2 dBFS tone (3.1 and 6.7).
+
+Stability check
+---------------
+
+``simdeltaclock loop --check`` checks the loop whose coefficients ``ct.realize`` hands to the circuit. It fails when the largest closed-loop pole of the linearised loop is on or outside the unit circle, or when the behavioural SQNR at -6 dBFS on 32768 points is not above 60 dB. The design gives about 70 dB, and the floor leaves room for the spread over the tone's phase and the RC corners. The last line is ``loop STABLE`` with the largest pole and the SQNR, or ``loop UNSTABLE`` with every reason, and the command then exits with 1.
+
+Both checks are needed. With k0 negated the one-bit loop still runs bounded at -6 dBFS, but the linearised loop has a pole at \|z\| = 1.67. A k0 raised to 1.29 times its value puts a pole at \|z\| = 1.01 while the behavioural SQNR stays at 70 dB. The sign-off fault ``eld_sign`` plants this sign error with ``tests/faults/eld_sign.patch`` and expects the check to fail.
+
+==========================================  ======================================================  ===================================================================================
+Figure                                      Value                                                   Printed by
+==========================================  ======================================================  ===================================================================================
+SQNR at -6 dBFS, 32768 points, phase 0      70.7 dB, largest pole 0.0000                            ``simdeltaclock loop --check``
+SQNR at -6 dBFS, four phases                68.6 to 70.7 dB, mean 69.9 dB                           ``tests/test_behave.py::test_sqnr_of_the_design_at_minus_6_dbfs``
+SQNR at RC 0.81                             68.9 dB, largest pole 0.6256                            ``tests/test_stability.py::test_rc_corners_pass``
+SQNR at RC 1.21                             70.4 dB, largest pole 0.3298                            ``tests/test_stability.py::test_rc_corners_pass``
+SQNR with A0 = 100, with GBW = 48 MHz       63.5 dB, 65.1 dB                                        ``tests/test_behave.py::test_finite_gain_and_gbw_cost_sqnr``
+SQNR with 100 ps rms edge jitter            54.9 dB, against 55.1 dB from the error charge          ``tests/test_behave.py::test_jitter_loss_matches_the_error_charge_estimate``
+MSA of 200 ramps (seeds 1 to 200)           200 at -4 dBFS or above, lowest -1.23 dBFS (seed 182)   ``tests/test_overload.py::test_two_hundred_ramps_of_the_ideal_loop``
+k0 negated                                  largest pole 1.6723, SQNR 54.8 dB, largest x2 18.7      ``tests/test_stability.py::test_flipped_eld_sign_fails_on_the_poles_though_its_run_stays_bounded``
+==========================================  ======================================================  ===================================================================================

@@ -33,9 +33,9 @@ def cost(args):
 
 
 def loop(args):
-    from simdeltaclock.loop import report
+    from simdeltaclock.loop import report, stability
 
-    return report.main(args)
+    return stability.main(args) if args.check else report.main(args)
 
 
 def main(argv=None):
@@ -62,6 +62,7 @@ def main(argv=None):
     step = commands.add_parser("loop", help="NTF, CIFB and CT loop coefficients, STF and RSTF, with plots in build/loop")
     step.add_argument("--spec", help="specification file, design/spec.toml by default")
     step.add_argument("--out", help="folder for the plots, build/loop by default")
+    step.add_argument("--check", action="store_true", help="stability check only: closed-loop poles and SQNR at -6 dBFS")
     step.set_defaults(run=loop)
 
     args = parser.parse_args(argv)
