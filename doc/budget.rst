@@ -40,3 +40,32 @@ Run                                    Cores      Virtual environment (pip from 
 =====================================  =========  ====================================  ========
 
 Most of the time goes to installing the Python packages. Building the OTA's layout takes about 4 s, pytest about 11 s, and ``signoff run signoff/modulator.toml`` about 20 s (DRC 16 s, LVS and extraction 2 s each, and the ota bench at five corners in 5 s). Every transient bench that is added later must set ``minutes`` in its ``[[bench]]`` entry from a measured run, and its time must be added to this page.
+
+Maximum step of the transient benches
+-------------------------------------
+
+The transistor-level benches use a maximum step of 3 ns. The step was chosen on the ideal ngspice model of the loop (``doc/loop.rst``, section Ideal ngspice model), whose mean SQNR over four phases of a -6 dBFS tone at 3 ns must lie within 0.5 dB of the mean at 0.5 ns. You can repeat the measurement with ``taskset -c 0,1 python3 -m pytest -q tests/test_agreement.py``, whose test ``test_three_ns_step_against_half_ns`` printed the figures below on this machine. Each run holds 512 settling cycles and 32768 cycles, and two runs share the two cores.
+
+==========  ================  ==========  ================  ==========
+Phase       SQNR at 3 ns      Seconds     SQNR at 0.5 ns    Seconds
+==========  ================  ==========  ================  ==========
+0           70.06 dB          19.3        70.54 dB          47.2
+pi/2        70.28 dB          20.6        70.28 dB          50.8
+pi          69.42 dB          22.6        70.18 dB          50.2
+3 pi/2      68.52 dB          18.1        68.55 dB          55.9
+mean        69.57 dB                      69.89 dB
+==========  ================  ==========  ================  ==========
+
+The means differ by 0.32 dB. At phases pi/2 and 3 pi/2 the two steps give nearly the same bit stream and the same SQNR. At phases 0 and pi the bit streams part after 642 cycles, because the trapezoidal rule at 3 ns leaves x2 a few 1e-6 per cycle off, and the SQNRs then differ by the spread of two runs of the same loop. The ideal model costs 0.6 s per 1000 cycles at 3 ns and 1.5 s at 0.5 ns.
+
+The ideal model only shows that 3 ns resolves the loop's own dynamics. A transistor-level bench still takes shorter steps wherever its devices need them, and the cost table above was measured at the same 3 ns.
+
+The tests of the ideal model add about 3 minutes to pytest on 2 cores. ``tests/test_ideal_model.py`` takes under a second.
+
+=========================================================  ==========
+Test of ``tests/test_agreement.py``                        Seconds
+=========================================================  ==========
+``test_sqnr_agrees_over_four_phases``, 3 ns tones          44
+``test_maximum_stable_input_agrees``, four ramps           23
+``test_three_ns_step_against_half_ns``, 0.5 ns tones       107
+=========================================================  ==========

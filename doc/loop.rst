@@ -158,3 +158,69 @@ SQNR with 100 ps rms edge jitter            54.9 dB, against 55.1 dB from the er
 MSA of 200 ramps (seeds 1 to 200)           200 at -4 dBFS or above, lowest -1.23 dBFS (seed 182)   ``tests/test_overload.py::test_two_hundred_ramps_of_the_ideal_loop``
 k0 negated                                  largest pole 1.6723, SQNR 54.8 dB, largest x2 18.7      ``tests/test_stability.py::test_flipped_eld_sign_fails_on_the_poles_though_its_run_stays_bounded``
 ==========================================  ======================================================  ===================================================================================
+
+Ideal ngspice model
+-------------------
+
+The ideal model is the CT loop of this page built of ideal ngspice elements. It checks the behavioural loop against a circuit simulator that shares none of its code, and it sets the maximum time step of the transient benches (``doc/budget.rst``). ``simdeltaclock.loop.ideal`` renders ``templates/benches/ideal_loop.sp.j2`` from a ``Ct`` into a folder of its own under ``build/ideal`` and runs it with ``simdeltaclock.spice.run``. The model is used in tests only and is never a cell of the design.
+
+Each integrator is a B-source current of fs times 1 pF per unit coefficient into 1 pF, so x1' = fs (b1 u - a1 v) and x2' = fs (x1 - a2 v - k0 path) hold with one volt as full scale. The comparator, the retiming flop and the re-sampling flop are XSPICE ``d_dff`` models, clocked by a ``d_osc`` whose duty cycle is d. The DAC and the held bit are ``dac_bridge`` outputs at +-1, and the k0 path is the term k0 / (1 - d) (held - dac) of the second integrator. The maximum step is the argument ``step_ns`` (3 ns by default).
+
+==================  ================================  ==============================================
+Block               Elements                          Timing
+==================  ================================  ==============================================
+clock               ``d_osc``, ``d_buffer`` copies    runs 10 ps early, each phase is a delayed copy
+strobe              ``d_tff`` into ``dac_bridge``     time points at n Ts and n Ts + 1 ps
+comparator          ``adc_bridge`` into ``d_dff``     reads x2 at n Ts, clocked at n Ts + 1.05 ps
+retiming flop       ``d_dff``                         DAC edge starts at (n + d) Ts
+re-sampling flop    ``d_dff``                         held bit edge starts at n Ts
+DAC and held bit    ``dac_bridge``, 1 ps ramps        a copy delayed by 1 ps ends each ramp
+integrators         B-source into 1 pF                gain of fs per unit coefficient
+==================  ================================  ==============================================
+
+The timing rests on four properties of ngspice 45, each found on this deck.
+
+- An ``adc_bridge`` output changes only at analog time points, and a digital clock edge alone makes no time point. The strobe therefore places a time point at every rising edge, and the comparator flop is clocked after the bridged decision of x2(n Ts) has arrived.
+- ``d_osc`` applies no output delay, and a ``d_dff`` output follows its clock by clk_delay + rise_delay. The oscillator runs 10 ps early, and every clock phase is a delayed copy of it.
+- The step after a breakpoint is backward Euler. When that step ends on the end of a DAC ramp, the ramp integrates as a step at its start. A copy of each bit delayed by the ramp time places that time point, and the flops start each DAC edge at (n + d) Ts and each held bit edge at n Ts. A second strobe point 1 ps after each rising edge keeps the backward Euler step there short.
+- A ``pulse`` clock source lost the breakpoint at the end of its rise in about 0.3 % of the cycles, whenever a time point fell a rounding error before the edge. The comparator then sampled 300 ps late, so the clock is a ``d_osc``.
+
+The deck saves x1, x2 and the DAC output in a binary raw file, which ``ideal.read_raw`` reads. The bit of cycle n is the DAC output at (n + 1) Ts, the states are interpolated at n Ts, and the peaks are the largest \|x\| over the time points of each cycle. ``ideal.tone`` and ``ideal.ramp`` return the same ``Run`` as ``behave.tone`` and ``behave.ramp``, with the same phase at the start of 512 settling cycles and the flops starting at +1. The ideal ramp rises continuously in dB through the behavioural ramp's level at every rising edge, while the behavioural ramp holds its level over each cycle.
+
+Agreement with the behavioural loop
+-----------------------------------
+
+A single bit into the model, with the DAC levels at 0 and 1 and the comparator driven by a bit pattern, gives the sampled responses below. Both are exact to rounding, because every input of the integrators is then piecewise constant.
+
+==============================  ================================================  =============================================================================
+Response, 16 rising edges       Ideal model                                       Printed by
+==============================  ================================================  =============================================================================
+k0 path alone                   0, 0.875000, then 0, largest error 1.7e-15        ``tests/test_ideal_model.py::test_k0_path_alone_adds_k0_z1``
+DAC and k0 paths                0, 2, 3, ... 16, largest error 5.1e-9             ``tests/test_ideal_model.py::test_sampled_pulse_response_matches_the_ct_loop``
+==============================  ================================================  =============================================================================
+
+The closed-loop runs use a -6 dBFS tone at bin 51 of 32768 points and four starting phases, with the SQNR from ``fft.sndr``. The limit is 1 dB on the mean over the four phases. The figures below are printed by ``tests/test_agreement.py::test_sqnr_agrees_over_four_phases``.
+
+==========  ================  ========================  ============
+Phase       Behavioural loop  Ideal model, 3 ns step    Difference
+==========  ================  ========================  ============
+0           70.68 dB          70.06 dB                  -0.62 dB
+pi/2        70.28 dB          70.28 dB                  +0.01 dB
+pi          69.95 dB          69.42 dB                  -0.54 dB
+3 pi/2      68.55 dB          68.52 dB                  -0.03 dB
+mean        69.86 dB          69.57 dB                  -0.30 dB
+==========  ================  ========================  ============
+
+At a 3 ns step the trapezoidal rule integrates the sine with a small error, and x2 of the ideal model drifts from the behavioural x2 by a few 1e-6 per cycle. At phases 0 and pi the bit streams part after 642 cycles, and from there the two records are different runs of the same loop, so their SQNRs differ by as much as the SQNR varies with the phase. At phases pi/2 and 3 pi/2 only 4 and 20 of the 32768 bits differ. At a 0.5 ns step no more than 72 bits of any phase differ from the behavioural loop's, as printed by ``tests/test_agreement.py::test_three_ns_step_against_half_ns``.
+
+The MSA is taken from a ramp of 16384 cycles from -8 to 0 dBFS at each of the four phases, judged by ``overload.msa`` with the ideal loop's bounds of 6 and 12. The MSA of each model is its lowest ramp, and the limit is 0.5 dB. The figures are printed by ``tests/test_agreement.py::test_maximum_stable_input_agrees``.
+
+==========  ======================================  ======================================
+Phase       Behavioural loop                        Ideal model, 3 ns step
+==========  ======================================  ======================================
+0           -1.01 dBFS (x2 reaches 12.1)            -1.00 dBFS (33 equal bits)
+pi/2        -0.94 dBFS (x2 reaches 12.2)            -0.94 dBFS (x2 reaches 12.1)
+pi          -1.01 dBFS (33 equal bits)              -1.02 dBFS (x2 reaches 12.1)
+3 pi/2      -0.93 dBFS (33 equal bits)              -0.92 dBFS (33 equal bits)
+MSA         -1.01 dBFS                              -1.02 dBFS
+==========  ======================================  ======================================

@@ -1,0 +1,128 @@
+"""Behavioural loop against the ideal ngspice model"""
+
+import functools
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from simdeltaclock.bench import fft, overload
+from simdeltaclock.loop import behave, ct, ideal, ntf
+
+FS = 32e6
+BW = 250e3
+LOOP = ct.realize(ntf.synthesize(2, 64), 0.5)
+POINTS = 32768
+LEVEL_DBFS = -6.0
+TONE_BIN = 51
+PHASES = np.arange(4) * np.pi / 2
+RAMP_CYCLES = 16384
+BOUNDS = overload.IDEAL_BOUNDS
+FINE_STEP_NS = 0.5
+
+# Each ngspice run takes one thread, so two runs at a time fill the two cores of CI.
+WORKERS = 2
+
+SQNR_LIMIT_DB = 1.0
+MSA_LIMIT_DB = 0.5
+STEP_LIMIT_DB = 0.5
+
+
+def timed(function, *args, **options):
+    start = time.perf_counter()
+    result = function(*args, **options)
+    return result, time.perf_counter() - start
+
+
+def parallel(function, items):
+    with ThreadPoolExecutor(WORKERS) as pool:
+        yield from pool.map(function, items)
+
+
+def differing(first, second):
+    where = np.flatnonzero(np.asarray(first) != np.asarray(second))
+    return f"{where.size} of {len(first)} bits differ" + (f", the first at cycle {where[0]}" if where.size else "")
+
+
+@functools.cache
+def behavioural_tones():
+    """SQNR and bits of the behavioural loop at each phase."""
+    results = []
+    for phase in PHASES:
+        run = behave.tone(LOOP, FS, POINTS, LEVEL_DBFS, TONE_BIN, phase=phase)
+        results.append((fft.sndr(run.bits, FS, BW, TONE_BIN).sndr_db, run.bits))
+        print(f"  behavioural loop, phase {phase:.4f}: SQNR {results[-1][0]:.2f} dB", flush=True)
+    return results
+
+
+@functools.cache
+def ideal_tones(step_ns):
+    """SQNR, seconds and bits of the ideal model at each phase."""
+    def one(phase):
+        run, seconds = timed(ideal.tone, LOOP, FS, POINTS, LEVEL_DBFS, TONE_BIN, phase=phase, step_ns=step_ns)
+        return fft.sndr(run.bits, FS, BW, TONE_BIN).sndr_db, seconds, run.bits
+
+    results = []
+    for phase, (sqnr, seconds, bits) in zip(PHASES, parallel(one, PHASES)):
+        print(f"  ideal model, {step_ns:g} ns step, phase {phase:.4f}: SQNR {sqnr:.2f} dB, "
+              f"{seconds:.1f} s for {ideal.SETTLE} + {POINTS} cycles", flush=True)
+        results.append((sqnr, seconds, bits))
+    return results
+
+
+def test_sqnr_agrees_over_four_phases():
+    print(f"SQNR at {LEVEL_DBFS:g} dBFS, bin {TONE_BIN} of {POINTS}, {ideal.STEP_NS:g} ns step, phases {np.round(PHASES, 4)}", flush=True)
+    behavioural = behavioural_tones()
+    modelled = ideal_tones(ideal.STEP_NS)
+
+    # compare phase by phase, then on the mean
+    for phase, (first, first_bits), (second, _, second_bits) in zip(PHASES, behavioural, modelled):
+        print(f"  phase {phase:.4f}: behavioural {first:.2f} dB, ideal {second:.2f} dB, difference {second - first:+.2f} dB, "
+              f"{differing(first_bits, second_bits)}", flush=True)
+    first_mean = float(np.mean([sqnr for sqnr, _ in behavioural]))
+    second_mean = float(np.mean([sqnr for sqnr, _, _ in modelled]))
+    difference = second_mean - first_mean
+    print(f"  mean: behavioural {first_mean:.2f} dB, ideal {second_mean:.2f} dB, "
+          f"difference {difference:+.2f} dB, limit {SQNR_LIMIT_DB:g} dB", flush=True)
+    assert abs(difference) <= SQNR_LIMIT_DB
+
+
+def test_maximum_stable_input_agrees():
+    print(f"ramps of {RAMP_CYCLES} cycles from -8 to 0 dBFS at four phases, bounds {BOUNDS}, lowest MSA of each model", flush=True)
+
+    def judged(run):
+        verdict = overload.first_unstable(run.level_dbfs, run.peaks, run.bits, BOUNDS)
+        return overload.msa(run.level_dbfs, run.peaks, run.bits, BOUNDS), verdict.reason
+
+    behavioural = [judged(behave.ramp(LOOP, FS, RAMP_CYCLES, phase=phase)) for phase in PHASES]
+    modelled = []
+    ramps = parallel(lambda phase: timed(ideal.ramp, LOOP, FS, RAMP_CYCLES, phase=phase), PHASES)
+    for phase, first, (run, seconds) in zip(PHASES, behavioural, ramps):
+        modelled.append(judged(run))
+        print(f"  phase {phase:.4f}: behavioural {first[0]:.2f} dBFS ({first[1]}), "
+              f"ideal {modelled[-1][0]:.2f} dBFS ({modelled[-1][1]}), ideal run {seconds:.1f} s", flush=True)
+
+    # take the lowest ramp of each model as its MSA
+    lowest_behavioural = min(value for value, _ in behavioural)
+    lowest_modelled = min(value for value, _ in modelled)
+    difference = lowest_modelled - lowest_behavioural
+    print(f"  MSA: behavioural {lowest_behavioural:.2f} dBFS, ideal {lowest_modelled:.2f} dBFS, "
+          f"difference {difference:+.2f} dB, limit {MSA_LIMIT_DB:g} dB", flush=True)
+    assert abs(difference) <= MSA_LIMIT_DB
+
+
+def test_three_ns_step_against_half_ns():
+    print(f"ideal model at {ideal.STEP_NS:g} ns and {FINE_STEP_NS:g} ns maximum step on the same four tones", flush=True)
+    coarse = ideal_tones(ideal.STEP_NS)
+    fine = ideal_tones(FINE_STEP_NS)
+    behavioural = behavioural_tones()
+    for phase, first, second, third in zip(PHASES, coarse, fine, behavioural):
+        print(f"  phase {phase:.4f}: {ideal.STEP_NS:g} ns {first[0]:.2f} dB in {first[1]:.1f} s, "
+              f"{FINE_STEP_NS:g} ns {second[0]:.2f} dB in {second[1]:.1f} s, {differing(first[2], second[2])}", flush=True)
+        print(f"    {FINE_STEP_NS:g} ns against the behavioural loop: {differing(second[2], third[1])}", flush=True)
+    coarse_mean = float(np.mean([sqnr for sqnr, _, _ in coarse]))
+    fine_mean = float(np.mean([sqnr for sqnr, _, _ in fine]))
+    difference = coarse_mean - fine_mean
+    print(f"  mean: {ideal.STEP_NS:g} ns {coarse_mean:.2f} dB, {FINE_STEP_NS:g} ns {fine_mean:.2f} dB, "
+          f"difference {difference:+.2f} dB, limit {STEP_LIMIT_DB:g} dB", flush=True)
+    assert abs(difference) <= STEP_LIMIT_DB
