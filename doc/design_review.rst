@@ -9,15 +9,15 @@ First review
 =====  ========  ==========================================================================  =============================================================  ===========================================================
 Case   Severity  Failing case                                                                Fix                                                            Covered by
 =====  ========  ==========================================================================  =============================================================  ===========================================================
-R1     serious   A k0 path driven by y[n] and the inverse of y[n-1] adds (k0/2)(z^-1 +       RZ k0 pulse from the falling edge to the next rising edge,     ``tests/test_loop_ct.py`` for the mapping;
-                 z^-2), a pole at 1.24 and 64 dB instead of 71 dB at -6 dBFS.                weight 2 k0, built from the retimed and re-sampled bit         the ideal model is pending ``review:R1``
+R1     serious   A k0 path driven by y[n] and the inverse of y[n-1] adds (k0/2)(z^-1 +       RZ k0 pulse from the falling edge to the next rising edge,     ``tests/test_ideal_model.py`` (k0 z^-1)
+                 z^-2), a pole at 1.24 and 64 dB instead of 71 dB at -6 dBFS.                weight 2 k0, built from the retimed and re-sampled bit         and ``tests/test_loop_ct.py``
 R2     serious   A PMOS input pair leaves its tail between +72 and -27 mV at ss, -40 C,      NMOS input pair, area sized for flicker noise                  ``simdeltaclock headroom`` and ``tests/test_headroom.py``;
                  1.08 V, with the virtual grounds at 0.6 V.                                                                                                 the sndr bench at ss_cold is pending ``modulator:spec:peak_sndr``
-R3     serious   The Hann window puts half of a DC offset into bin 1, so 0.3 mV of offset    FFT removes the mean, band starts at bin 3, offset reported    pending ``review:R3``
+R3     serious   The Hann window puts half of a DC offset into bin 1, so 0.3 mV of offset    FFT removes the mean, band starts at bin 3, offset reported    ``tests/test_fft.py``
                  reads 61 dB against 69 dB.                                                  on its own
-R4     serious   Per-level SNDR scatters by 11 dB at -4 dBFS, so the overload verdict        One ramped run judged by integrator swing and runs of          pending ``review:R4``
+R4     serious   Per-level SNDR scatters by 11 dB at -4 dBFS, so the overload verdict        One ramped run judged by integrator swing and runs of          ``tests/test_overload.py``
                  failed a stable loop in about 30 % of sweeps.                               equal bits
-R5     serious   8192-point SQNR of two correct simulators differs by over 1.5 dB in 40 %    32768 points over four phases, 1 dB on SQNR, 0.5 dB on MSA     pending ``review:R5``
+R5     serious   8192-point SQNR of two correct simulators differs by over 1.5 dB in 40 %    32768 points over four phases, 1 dB on SQNR, 0.5 dB on MSA     ``tests/test_agreement.py``
                  of phases.
 R6     serious   The static noise case has no DC feedback, so its output is a random walk    Bench resistor across each C, 200 degrees of freedom,          pending ``review:R6``
                  and the ratio to .noise spans -2.5 to +8.3 dB.                              flicker from a shaped fixed-seed waveform
@@ -36,8 +36,8 @@ R14    minor     rppd rises at hot and wcs, so resistor noise takes 62 % of the 
 R15    minor     The jitter relation misses the factor 2 of both sidebands and the aliased   sigma_phi^2 = 2 x integral of L(f), floor folded with the      pending ``review:R15``
                  wideband floor.                                                             clock-path bandwidth
 R16    minor     ngspice 45 exits 0 after a failed measure and an OSDI load error.           The runner fails on error lines and failed measures            ``tests/test_spice.py``
-R17    minor     The flipped ELD sign stays bounded at 56 dB, so a bounded-run check         Pole check and SQNR floor together                             pending ``loop:eld_sign_fault``
-                 misses it.
+R17    minor     The flipped ELD sign stays bounded at 56 dB, so a bounded-run check         Pole check and SQNR floor together                             ``tests/test_stability.py``, fault
+                 misses it.                                                                                                                                 ``eld_sign``
 R18    minor     The quarter-tail fault acts through GBW, so whether it is caught depends    Behavioural sweep of SNDR against GBW before the fault is      pending ``review:R18``
                  on the GBW margin.                                                          relied on
 =====  ========  ==========================================================================  =============================================================  ===========================================================

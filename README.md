@@ -2,7 +2,7 @@
 
 simdeltaclock sizes and builds a clocked continuous-time delta-sigma front end on IHP SG13G2 at 1.2 V. It turns `design/spec.toml` into sized devices, SPICE netlists, ngspice testbenches and Magic layouts for two blocks: a second-order CIFB modulator (one-bit quantizer, NRZ DAC, fs = 32 MHz, BW = 250 kHz) and the 32 MHz Pierce crystal oscillator that clocks it. Every figure must hold from 1.08 to 1.32 V and from -40 to 125 C.
 
-The loop synthesis and its continuous-time mapping are built, and so is the first cell, the fully differential OTA of the first integrator. The behavioural loop, the rest of the modulator and the oscillator are still open, and `signoff/pending` lists every item that is not built or not met yet.
+The loop synthesis, its continuous-time mapping, the behavioural loop and an ideal ngspice model that checks it are built, and so is the first cell, the fully differential OTA of the first integrator. The rest of the modulator and the oscillator are still open, and `signoff/pending` lists every item that is not built or not met yet.
 
 ## Setting up
 
@@ -35,6 +35,7 @@ The Python packages are numpy, scipy, jinja2, pandas, matplotlib and pytest, all
 | Command | What it does |
 |---|---|
 | `simdeltaclock loop` | synthesises the NTF, realises the CIFB coefficients, maps them to continuous time with the half-sample delay and the k0 pulse, prints the loop report and writes the plots to `build/loop/` (`doc/loop.rst`) |
+| `simdeltaclock loop --check` | checks the loop as built: closed-loop poles inside the unit circle and a behavioural SQNR above 60 dB at -6 dBFS; exits with 1 and `loop UNSTABLE` otherwise |
 | `simdeltaclock build` | writes `build/netlist/*.spice`, `build/benches/*.sp` and `build/gds/*.gds` |
 | `simdeltaclock headroom` | runs the OTA's operating point at ss_cold and ss_hot and checks every tail and mirror |
 | `simdeltaclock cost` | times a transient of the first integrator for 1000 cycles at 3 ns and 0.5 ns steps (`doc/budget.rst`) |
