@@ -71,4 +71,4 @@ ff_cold   58.5        123.9     72.5              67.9         -9.0       158.6 
 
 The noise is the differential input-referred density at 100 kHz, flicker included. The modulator's noise budget leaves the first OTA about 39 nV/rtHz at ff_hot.
 
-The same run simulated 30 mismatch seeds at tt. The phase margin stayed between 78.5 and 79.2 degrees. The output common mode spread from -83.3 to +33.5 mV, which misses the row ``ota_cm_offset_mismatch`` (+-50 mV) on one seed, so that row is listed in ``signoff/pending``. The common mode follows the current balance of the first stage, because the trim devices correct it with only about 28 uS. The run ``signoff sim signoff/modulator.toml ota --schematic --samples 30 --corner tt``, with the currents of the bias devices printed, gave 35.6 mV per uA of CMFB diode current and showed that the pbias mirror xmnb (4/2 um) correlates most with the offset. The same run with xmnb made a twin of the bias diode (8/2 um, 10 uA) and xmpb doubled (20/4 um) reduced the spread only from 12.8 to 10.1 mV rms for 5.6 uA more, so that change was not taken. Larger mirror units or a CMFB amplifier with voltage gain are the fixes left to try.
+The same run simulated 30 mismatch seeds at tt. The phase margin stayed between 78.5 and 79.2 degrees. The output common mode spread from -83.3 to +33.5 mV, which misses the row ``ota_cm_offset_mismatch`` (+-50 mV) on one seed, so that row is listed in ``signoff/pending``. The common mode follows the current balance of the first stage, because the trim devices correct it with only about 28 uS. The run ``signoff sim signoff/modulator.toml ota --schematic --samples 30 --corner tt``, with the currents of the bias devices printed, gave 35.6 mV per uA of CMFB diode current and showed that the pbias mirror xmnb (4/2 um) correlates most with the offset. The same run with xmnb made a twin of the bias diode (8/2 um, 10 uA) and xmpb doubled (20/4 um) reduced the spread only from 12.8 to 10.1 mV rms for 5.6 uA more, so that change was not taken. A run of ``signoff run signoff/modulator.toml`` with every NMOS mirror off ibias drawn at L = 4 um and twice its width (xmb 16/4, xmt 32/4, xmnb 8/4, xmta and xmtb 8/4, xm7a and xm7b 80/4 um) cut the schematic spread to 7.3 mV rms, but after extraction two of the 30 seeds still reached +54.8 and +56.1 mV, and the cell grew from 2463 to 5113 um2, so that change was not taken either. The correction of the trim devices grows only with their current, in weak inversion about I_trim / 0.18 V, so a larger trim share (with short trim devices and a larger CMFB current to keep the pole at the feedback node high) or a CMFB amplifier with voltage gain is the fix left to try.

@@ -520,7 +520,10 @@ class Drawing:
             res = self.placed[ends[nets["top"]]]
             end = res.feature("R2")
             plate, mim, top = (cell.features[key] for key in ("plate", "mim", "top"))
+            # keep the MIM at its side of the cell, but never so far out that its top plate misses the resistor's end
             x = outer.x1 - plate.x1 if side == "left" else outer.x2 - plate.x2
+            reach = end.cx - (top.x2 - TM1 // 2) if side == "left" else end.cx - (top.x1 + TM1 // 2)
+            x = max(x, reach) if side == "left" else min(x, reach)
             y = snap(end.cy - 310 - TOPVIA_TO_MIM - mim.y2, up=False)
             one = canvas.place(name, cell, snap(x), y)
             self.placed[name] = one
