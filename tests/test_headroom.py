@@ -84,5 +84,12 @@ def test_real_check_at_slow_corners(capsys):
     # check the verdict agrees with the return code
     assert lines[-1] == "headroom PASS" if code == 0 else lines[-1].startswith("headroom FAIL: ")
 
+    # compare the tail's VDSsat with a hand estimate of 3 to 8 UT near weak inversion
+    for corner, kelvin in (("ss_cold", 233.15), ("ss_hot", 398.15)):
+        thermal = 8.617e-5 * kelvin
+        vdsat = next(float(row[3]) for row in rows if row[0] == corner and row[1] == "xmt")
+        print(f"  xmt at {corner}: VDSsat {vdsat:.3f} V = {vdsat / thermal:.1f} UT", flush=True)
+        assert 3 * thermal <= vdsat <= 8 * thermal
+
     # hold the design to the bound
     assert code == 0, lines[-1]
