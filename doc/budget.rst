@@ -30,16 +30,16 @@ CI time
 
 CI runs ``bash .ci/run`` on a fresh clone: it creates the virtual environment, builds every netlist and layout, runs pytest, signs off the modulator (today only the OTA is built) and prints ``signoff/pending``.
 
-These runs of ``bash .ci/run`` on a fresh clone with an empty HOME measured the whole job:
+These runs of ``bash .ci/run`` on a fresh clone with an empty HOME measured the whole job, on commit 61470b3:
 
-=====================================  =========  ====================================  ========
-Run                                    Cores      Virtual environment (pip from PyPI)   Total
-=====================================  =========  ====================================  ========
-``bash .ci/run``                       8          61 s                                  92 s
-``taskset -c 0,1 bash .ci/run``        2          57 s                                  104 s
-=====================================  =========  ====================================  ========
+=====================================  =========  ====================================  ===========  ========
+Run                                    Cores      Virtual environment (pip from PyPI)   pytest       Total
+=====================================  =========  ====================================  ===========  ========
+``bash .ci/run``                       8          59 s                                  251 s        361 s
+``taskset -c 0,1 bash .ci/run``        2          57 s                                  296 s        427 s
+=====================================  =========  ====================================  ===========  ========
 
-Most of the time goes to installing the Python packages. Building the OTA's layout takes about 4 s, pytest about 11 s, and ``signoff run signoff/modulator.toml`` about 20 s (DRC 16 s, LVS and extraction 2 s each, and the ota bench at five corners in 5 s). Every transient bench that is added later must set ``minutes`` in its ``[[bench]]`` entry from a measured run, and its time must be added to this page.
+Most of the time goes to the agreement tests of the ideal model (about 3 minutes, see below) and to installing the Python packages. Building the OTA's layout takes about 4 s, and ``signoff run signoff/modulator.toml`` about 45 s on 8 cores (DRC 14 s, LVS and extraction 2 s each, the ota bench at five corners and 30 mismatch seeds 11 s, and the eld_sign fault 24 s). Every transient bench that is added later must set ``minutes`` in its ``[[bench]]`` entry from a measured run, and its time must be added to this page.
 
 Maximum step of the transient benches
 -------------------------------------
