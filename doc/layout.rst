@@ -85,7 +85,8 @@ piece of Metal1 is part of a wire (M1.d), and the rppd's end pads get a Metal2 p
 Each Miller cap lies just below its nulling resistor. Its top plate (TopMetal1) reaches up to a via stack on the
 resistor's far end, 1.2 um clear of the MIM, and its bottom plate (Metal5) reaches up by a tab to a via stack on the
 spine of its output, 0.9 um clear of the MIM. The caps lie over the two lower NMOS rows; their bottom plate, the output, is the layer nearest
-those rows' wires.
+those rows' wires. On a cell wider than these rows need, each cap moves in from its side until its top plate reaches
+the far end of its resistor.
 
 Ports are labelled on metal in the top cell: vss on the guard ring, vdd on the n+ ring, and every other port at the
 left end of its lowest track.

@@ -13,7 +13,7 @@ On a fresh machine, run one of these from the repository's root:
 | `make` | creates the virtual environment in `.venv`, installs the package, and runs the main job on the default design: the loop report, then every netlist, testbench and layout into `build/` |
 | `make test` | does the same, then runs the tests, signs off every block with `signoff run`, and prints `signoff/pending`. This is what CI runs |
 
-`make build` rebuilds the netlists and layouts alone, and `make lock` copies the locked specification files into `signoff/`.
+`make build` prints the loop report and rebuilds the netlists and layouts, and `make lock` copies the locked specification files into `signoff/`.
 
 ## Tools
 
