@@ -7,7 +7,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must point at the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all venv build netlists lock pytest signoff test clean
+.PHONY: all venv lut build netlists lock pytest signoff test clean
 
 all: venv build
 
@@ -20,8 +20,12 @@ $(VENV)/done: pyproject.toml
 
 venv: $(VENV)/done
 
+# gm/ID tables, kept while their key matches
+lut: venv
+	$(PYTHON) -m simdeltaclock lut
+
 # loop report, netlists, benches and layouts
-build: venv
+build: venv lut
 	$(PYTHON) -m simdeltaclock loop
 	$(PYTHON) -m simdeltaclock build
 

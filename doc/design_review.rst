@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Two readings of the plan and the specification, one before any design work and one after, found the cases below. This page keeps every finding with its fix and the test or run that covers it. Where that test or run is not built yet, the finding has its own row in ``signoff/pending``.
+Three readings of the plan and the specification, one before any design work and two after, found the cases below. This page keeps every finding with its fix and the test or run that covers it. Where that test or run is not built yet, the finding has its own row in ``signoff/pending``.
 
 First review
 ------------
@@ -31,8 +31,8 @@ R11    minor     The jitter loss from two decorrelated runs was negative in a th
                  runs.
 R12    minor     The flip-flop and DAC inverter add 0.1 to 0.3 ns to the Ts/2 delay.         Delay taken from the extracted netlist                         pending ``review:R12``
 R13    minor     Lee's criterion costs about 2.7 dB of SQNR.                                 (1 - z^-1)^2 by default, bounded NTF as an option              ``tests/test_loop_ntf.py``
-R14    minor     rppd rises at hot and wcs, so resistor noise takes 62 % of the budget at    Noise budget at every corner                                   pending ``review:R14``
-                 ff_hot.
+R14    minor     rppd rises at hot and wcs, so resistor noise takes 62 % of the budget at    Noise budget at every corner                                   the budget table of ``simdeltaclock size``
+                 ff_hot.                                                                                                                                    (``doc/sizing.rst``), ``tests/test_budget.py``
 R15    minor     The jitter relation misses the factor 2 of both sidebands and the aliased   sigma_phi^2 = 2 x integral of L(f), floor folded with the      pending ``review:R15``
                  wideband floor.                                                             clock-path bandwidth
 R16    minor     ngspice 45 exits 0 after a failed measure and an OSDI load error.           The runner fails on error lines and failed measures            ``tests/test_spice.py``
@@ -82,3 +82,99 @@ High time   Largest pole
 ==========  ===========
 
 At 50 % the poles lie at the origin, and the 0.07 that the script gives comes from its time step. At 65 % a pole pair leaves the unit circle, as the case says, and at 40 % the loop is unstable too. The clock must therefore hold its duty cycle well inside 45 to 60 %, which the oscillator's squarer and buffer must be designed for.
+
+Third review
+------------
+
+A reading of the plan's revision after the first OTA found eight more cases. Each fix is part of the plan. Where the test or run is not built yet, the case has its own row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 36 24
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - States scaled at the corner with the smallest swing overflow where RC is smallest. Scaled to 70 % at RC +21 %, the second integrator reaches about 150 % of its range at RC -19 %.
+     - The swing is taken at each corner's own RC over 8192 cycles and four phases of a -3.5 dBFS tone, against the OTA's range at the same corner, and the tightest corner sets each factor.
+     - ``simdeltaclock size`` and the loop report (``doc/sizing.rst``), ``tests/test_scaling.py``. The measured RC is smallest at ff_cold (-19.6 %), which sets both factors.
+   * - T2
+     - A clock held to 45 to 55 % high time can fail the SNDR and MSA rows at ss_hot, where the loop is stable only from about 48 to 60 %.
+     - The duty window comes from the behavioural loop at the smallest and largest RC with the measured delay, for at most 1 dB of loss. The squarer holds it at every corner, and the overload runs at both limits are made at the corner of smallest RC.
+     - pending ``review:T2``
+   * - T3
+     - The second OTA's closed-loop pole adds loop delay to the a2 and k0 paths, which the half-sample mapping does not see (67.8 dB at 124 MHz and 66.4 dB at 60 MHz against 69.4 dB).
+     - The mapping takes each OTA's closed-loop response at the middle of its corner spread, and the second OTA's GBW is sized so that its spread costs less than 1 dB.
+     - pending ``review:T3``
+   * - T4
+     - A quarter tail held to tt is caught at neither OTA, because it costs least there.
+     - The patch cuts the tail of the OTA that the behavioural GBW sweep names, and the fault has its own row at the corner that the sweep names.
+     - pending ``review:T4``
+   * - T5
+     - Two OTAs drawn like the first extract to 146 transistors, and the CI table came to about 70 minutes on 2 cores.
+     - Both OTAs are redrawn with wide fingers toward 100 transistors for the modulator, and the steady bench is loaded by the clock buffer only. A measured time over 60 minutes on 2 cores becomes a ``budget:`` row.
+     - pending ``review:T5``
+   * - T6
+     - An overload ramp of 4096 cycles reads a lower swing peak than 8192 cycles do.
+     - The ramp stays at 8192 cycles.
+     - pending ``review:T6``
+   * - T7
+     - The mismatch bench read ``.noise`` at an operating point where the first OTA is railed.
+     - Each seed's ``.noise`` and ``.dc`` are taken in the static case, with a resistor across each integrating capacitor.
+     - pending ``review:T7``
+   * - T8
+     - With a hold pole, the amplitude loop is of second order, and a start error of more than a few percent decays at the crystal's 275 us.
+     - The regulator's damping is at least 0.7, both steady runs start within 5 % of the predicted amplitude, and the run length follows from the designed settling time.
+     - pending ``review:T8``
+
+Note that the corner of smallest RC in the modulator's corner table is ff_cold, not ss_hot as the cases T2 and T4 assume (``doc/sizing.rst``). The duty-limit runs and the fault's row will take the corner that the loop and the sweep name, whichever it is.
+
+Mutation draw
+-------------
+
+A mutation draw (random seed 20261220) planted forty single-line changes in the loop code, in ``simdeltaclock/bench/fft.py`` and in ``simdeltaclock/bench/overload.py``, one per copy of the repository, and ran the tests on each copy. The equation core (ntf, cifb, ct, behave, stability and overload) caught 18 of its 20 changes. The changes below survived, so each now has a test. Every test was checked by applying its change by hand, seeing the test fail and restoring the source. The draw gives a score and is not run in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Change that survived
+     - Test
+     - What the test checks
+   * - The tolerance check of ``ct.realize`` made ``>=``, or its tolerance of 1e-6 halved
+     - ``tests/test_loop_ct.py``, ``test_detuned_resonator_just_inside_and_just_past_the_tolerance`` and ``test_miss_equal_to_the_tolerance_is_accepted``
+     - An order-2 loop with optimal zeros whose resonator angles are stretched by 1 + 2.5e-7 misses by 0.79e-6 and must realise. Stretched by 1 + 3.8e-7 it misses by 1.19e-6 and must fail. A miss equal to the tolerance must realise.
+   * - The signal power of the \|NTF\| SQNR taken as 20 ** (level / 10) / 2
+     - ``tests/test_loop_report.py``, ``test_sqnr_of_the_linear_model_by_hand``
+     - The design reads 73.175 dB, as does the closed-form integral of 16 sin^4(pi f) over the band. The change gives 71.37 dB.
+   * - The NTF and STF plots swapped
+     - ``tests/test_loop_report.py``, ``test_each_plot_shows_its_own_response``
+     - Title and legend of every saved plot.
+   * - The DC gain of the DT STF read with its numerator at z = 0.5
+     - ``tests/test_loop_report.py``, ``test_unity_stf_dc_gain``
+     - The unity STF has a DC gain of 1 for the DT prototype and the CT loop. The change gives 0.25.
+   * - RC in ns doubled, the unity comparator coefficient taken from the wrong entry, or integrator rows numbered from 0
+     - ``tests/test_loop_report.py``, ``test_table_rows_in_full``
+     - The integrator 2 and comparator rows of the DT and CT tables and the DAC row of integrator 2 in the RC table are matched whole. A wrong comparator entry is caught when its value in the design differs from 1.
+   * - The settling cycles left out of ``ideal.tone``
+     - ``tests/test_ideal_model.py``, ``test_settling_cycles_run_ahead_of_the_record``
+     - A tone of 64 settling and 64 recorded cycles must give exactly the last 64 bits and states of a 128-cycle run of the same tone.
+   * - The default ``hold_s`` of ``ideal.Source`` changed from 0 to 1
+     - ``tests/test_ideal_model.py``, ``test_ramp_without_a_hold_rises_from_the_start``
+     - A ramp made without ``hold_s`` must rise from t = 0 in the rendered deck. The default is kept because the tone and pulse sources are built without that field.
+   * - ``rin_ohm <= 0`` made ``<= 1``
+     - ``tests/test_loop_settings.py``
+     - An input resistor of 0.5 Ohm is read, and 0, -0.5 and a string fail.
+   * - The centre term dropped from ``fft.bin_offset``
+     - ``tests/test_fft.py``, ``test_bin_offset_of_a_tone_between_bins``
+     - Tones at bins 51.3 and 50.7 read offsets of +0.300 and -0.300 from bin 51. The change gives 0.861.
+   * - fs / 4 printed as the band limit, or the smallest bin named as the tone's bin
+     - ``tests/test_fft.py``, ``test_band_and_centring_messages_in_full``
+     - The band and centring messages are matched whole.
+   * - Equal timestamps accepted by ``fft.read_record``
+     - ``tests/test_fft.py``, ``test_repeated_time_fails_as_garbled``
+     - The record ``tests/cases/repeated_time_record.txt`` repeats a time and must fail.
+
+The draw's set of tests left out ``tests/test_ideal_model.py``, which catches three more changes of the ideal model, and ``tests/test_agreement.py`` was run on no copy, so neither counts in the score.

@@ -90,7 +90,7 @@ Integrator   Path                    Coefficient  RC (ns)   R (kOhm)  C (fF)
 2            k0, re-sampled bit      1.75         17.857    57.143    312.50
 ===========  ======================  ===========  ========  ========  ========
 
-These values are not yet scaled for the integrator swing or sized for noise. That is done by the sizing step (``sizing:integrator_rc`` in ``signoff/pending``).
+These values are not scaled for the integrator swing. Below them the report prints the scaled loop: the swing of each integrator at every corner against the OTA's linear range, the corner that sets each scale factor, and the RC table of the scaled loop with the same Rin. The scaled loop's sampled pulse response must still equal 1/NTF - 1, and the report prints how closely it does. The values that are built, in whole rppd units and sized for noise, come from ``simdeltaclock size`` (``doc/sizing.rst``). Here ``rin_ohm`` only sets the scale of these two tables.
 
 STF and RSTF
 ------------

@@ -37,15 +37,15 @@ ota_cm_phase_margin      >= 60 deg        phase margin of the common-mode loop
 ota_cm_offset            -50 to 50 mV     output common mode against vcm
 =======================  ===============  ====================================================
 
-The testbench (``templates/benches/ota.sp.j2``) places the OTA in the first integrator: Rin = Rdac = 100 kOhm from each virtual ground, C1 = 1 pF from each output back to its virtual ground, 0.2 pF of wiring and next-stage capacitance, and the 100 kOhm coupling resistor of the second integrator at each output. A 10 MOhm resistor across each C1 closes the loop at DC. The loop is opened at the OTA's gates by 1 kH inductors, so the open-loop gain and the loop gain are read in one .ac run. The common-mode loop gain T comes from the response H of the output common mode to the vcm pin alone, as T = H / (1 - H), so no node inside the cell has to be opened. The input noise density is read at 100 kHz from .noise.
+The testbench (``templates/benches/ota.sp.j2``) places the OTA in the first integrator with the values that ``simdeltaclock size`` writes into ``design/modulator.toml`` (``doc/sizing.rst``): Rin = Rdac = 91.7 kOhm from each virtual ground, C1 = 3.48 pF from each output back to its virtual ground, 0.2 pF of wiring at each output, and the 15.7 kOhm coupling resistor of the second integrator from each output to vcm. A 10 MOhm resistor across each C1 closes the loop at DC. The loop is opened at the OTA's gates by 1 kH inductors, so the open-loop gain and the loop gain are read in one .ac run. With a low DC gain the 10 MOhm resistors keep the loop gain below 0 dB at the lowest frequencies, so it crosses 0 dB once on the way up, and the phase margin is read at its last crossing. The common-mode loop gain T comes from the response H of the output common mode to the vcm pin alone, as T = H / (1 - H), so no node inside the cell has to be opened. The input noise density is read at 100 kHz from .noise.
 
 Hand calculation
 ----------------
 
-The sizes in ``design/modulator.toml`` come from this calculation. The gm/ID tables of the sizing tool will replace it.
+The OTA's sizes in ``design/modulator.toml`` come from this calculation, which was made for the first bench's load (Rin = Rdac = 100 kOhm, C1 = 1 pF and a 100 kOhm coupling resistor). The gm/ID tables of the sizing tool will replace it.
 
 1. The tail carries 20 uA, so each input device carries 10 uA. Each side is two units of 8/2 um. Near weak inversion gm/ID is about 17 /V, so gm1 is about 170 uS (the .op at tt gives 2 x 85 uS).
-2. The Miller capacitor sets the unity-gain frequency, GBW = gm1 / (2 pi Cc). At 125 C gm/ID falls by about a quarter, and cap_cmim at wcs is about 10 % larger, so the typical GBW is set near 1.8 times the 48 MHz bound. A 14 x 14 um cap_cmim gives Cc = 196 um2 x 1.5 fF/um2 + 56 um x 0.19 fF/um = 0.305 pF, and GBW = 170 uS / (2 pi 0.305 pF) = 89 MHz.
+2. The Miller capacitor sets the unity-gain frequency, GBW = gm1 / (2 pi Cc). At 125 C gm/ID falls by about a quarter, and cap_cmim at wcs is about 10 % larger, so the typical GBW is set near 1.8 times the 48 MHz bound. A 14 x 14 um cap_cmim gives Cc = 196 um2 x 1.5 fF/um2 + 56 um x 0.04 fF/um = 0.296 pF, and GBW = 170 uS / (2 pi 0.296 pF) = 91 MHz. (The calculation first took 0.19 fF/um for the perimeter, 0.305 pF. The kit's cmim_core model has 0.04 fF/um.)
 3. The second pole is gm6 / CL. The output sees 0.2 pF of load, C1 in series with the virtual ground's capacitance (about 0.15 pF), the drain capacitances and the common-mode sense gates, about 0.4 pF in all. For 60 degrees the second pole must lie at about 2.2 GBW, so gm6 >= 2 pi x 2.2 x 89 MHz x 0.4 pF = 490 uS. Each second stage carries 55 uA (mirror ratio 5 from the 10 uA diode, plus channel-length modulation at its higher VDS), and the 40/0.5 um PMOS gives 715 uS.
 4. The nulling resistor is set to about 3/gm6, so the Miller zero moves into the left half plane and adds phase. An rppd of 0.5 x 8 um is 16 squares at 260 Ohm, about 4.2 kOhm with its heads.
 5. The DC gain is (gm1 / (gds1 + gds3 + gds3c)) (gm6 / (gds6 + gds7 + 1/Rnext)). The .op at tt gives 170 uS / 5.9 uS = 29 and 715 uS / 34.8 uS = 20.5, so A0 = 595, or 55.5 dB, against 55.4 dB from .ac.
@@ -57,18 +57,22 @@ The supply current is 20 uA in the tail, 2 x 55 uA in the second stages, 10 uA i
 Results
 -------
 
-The run ``signoff run signoff/modulator.toml`` simulated the ota bench on the netlist that Magic extracted from the layout (``doc/layout.rst``) and gave:
+The run ``signoff run signoff/modulator.toml`` simulated the ota bench on the netlist that Magic extracted from the layout (``doc/layout.rst``), with the sized load, and ``signoff sim signoff/modulator.toml ota --corner CORNER`` printed the current and the noise of the same runs:
 
 ========  ==========  ========  ================  ===========  =========  ==========  ==================
 Corner    DC gain dB  GBW MHz   Phase margin deg  CM PM deg    CM mV      Current uA  Noise nV/rtHz 100k
 ========  ==========  ========  ================  ===========  =========  ==========  ==================
-tt        55.4        84.0      78.9              74.3         1.8        156.1       24.9
-ss_hot    51.8        62.8      72.3              74.7         18.4       155.4       34.0
-ss_cold   55.1        102.7     85.7              77.5         3.4        151.9       20.9
-ff_hot    54.8        59.7      83.0              77.2         4.0        160.3       31.8
-ff_cold   58.5        123.9     72.5              67.9         -9.0       158.6       18.9
+tt        47.4        74.4      80.4              76.9         1.8        156.5       24.9
+ss_hot    43.3        55.5      74.6              78.1         18.3       159.4       34.0
+ss_cold   47.8        89.5      87.2              79.5         3.3        152.6       20.9
+ff_hot    45.9        52.5      83.5              80.1         3.9        161.1       31.8
+ff_cold   50.8        110.2     75.2              70.6         -9.0       158.6       18.9
 ========  ==========  ========  ================  ===========  =========  ==========  ==================
 
-The noise is the differential input-referred density at 100 kHz, flicker included. The modulator's noise budget leaves the first OTA about 39 nV/rtHz at ff_hot.
+The noise is the differential input-referred density at 100 kHz, flicker included. Over the band, the rms density is 20.2 to 36.1 nV/rtHz, and the noise budget leaves the first OTA 44.7 to 56.9 nV/rtHz (``doc/sizing.rst``).
 
-The same run simulated 30 mismatch seeds at tt. The phase margin stayed between 78.5 and 79.2 degrees. The output common mode spread from -83.3 to +33.5 mV, which misses the row ``ota_cm_offset_mismatch`` (+-50 mV) on one seed, so that row is listed in ``signoff/pending``. The common mode follows the current balance of the first stage, because the trim devices correct it with only about 28 uS. The run ``signoff sim signoff/modulator.toml ota --schematic --samples 30 --corner tt``, with the currents of the bias devices printed, gave 35.6 mV per uA of CMFB diode current and showed that the pbias mirror xmnb (4/2 um) correlates most with the offset. The same run with xmnb made a twin of the bias diode (8/2 um, 10 uA) and xmpb doubled (20/4 um) reduced the spread only from 12.8 to 10.1 mV rms for 5.6 uA more, so that change was not taken. A run of ``signoff run signoff/modulator.toml`` with every NMOS mirror off ibias drawn at L = 4 um and twice its width (xmb 16/4, xmt 32/4, xmnb 8/4, xmta and xmtb 8/4, xm7a and xm7b 80/4 um) cut the schematic spread to 7.3 mV rms, but after extraction two of the 30 seeds still reached +54.8 and +56.1 mV, and the cell grew from 2463 to 5113 um2, so that change was not taken either. The correction of the trim devices grows only with their current, in weak inversion about I_trim / 0.18 V, so a larger trim share (with short trim devices and a larger CMFB current to keep the pole at the feedback node high) or a CMFB amplifier with voltage gain is the fix left to try.
+The 15.7 kOhm coupling resistor lowered the DC gain by 7 to 9 dB and the GBW by 7 to 14 MHz against the first bench's 100 kOhm load, and every row still holds.
+
+The same run simulated 30 mismatch seeds at tt. The phase margin stayed between 79.9 and 80.8 degrees, and the output common mode between -38.4 and +21.6 mV, so the row ``ota_cm_offset_mismatch`` (+-50 mV) is met. With the first bench's 100 kOhm load it spread from -83.3 to +33.5 mV and missed on one seed. The coupling resistors to vcm now pull the output common mode toward vcm. The specification holds this row at tt only. The runs of ``signoff sim`` above also drew 30 seeds at each other corner, and there the common mode reached -54.6 mV at ss_cold and -111.3 mV at ff_cold, which would cost output range on one side.
+
+The common mode follows the current balance of the first stage, because the trim devices correct it with only about 28 uS. The run ``signoff sim signoff/modulator.toml ota --schematic --samples 30 --corner tt`` on the first bench, with the currents of the bias devices printed, gave 35.6 mV per uA of CMFB diode current and showed that the pbias mirror xmnb (4/2 um) correlates most with the offset. The same run with xmnb made a twin of the bias diode (8/2 um, 10 uA) and xmpb doubled (20/4 um) reduced the spread only from 12.8 to 10.1 mV rms for 5.6 uA more, so that change was not taken. A run of ``signoff run signoff/modulator.toml`` with every NMOS mirror off ibias drawn at L = 4 um and twice its width (xmb 16/4, xmt 32/4, xmnb 8/4, xmta and xmtb 8/4, xm7a and xm7b 80/4 um) cut the schematic spread to 7.3 mV rms, but after extraction two of the 30 seeds still reached +54.8 and +56.1 mV, and the cell grew from 2463 to 5113 um2, so that change was not taken either. The correction of the trim devices grows only with their current, in weak inversion about I_trim / 0.18 V, so a larger trim share or a CMFB amplifier with voltage gain remains the way to cut the spread at the cold corners.

@@ -32,6 +32,18 @@ def cost(args):
     return bench.main(args)
 
 
+def lut(args):
+    from simdeltaclock.sizing import lut as tables
+
+    return tables.main(args)
+
+
+def size(args):
+    from simdeltaclock.sizing import size as sizing
+
+    return sizing.main(args)
+
+
 def loop(args):
     from simdeltaclock.loop import report, stability
 
@@ -64,6 +76,17 @@ def main(argv=None):
     step.add_argument("--out", help="folder for the plots, build/loop by default")
     step.add_argument("--check", action="store_true", help="stability check only: closed-loop poles and SQNR at -6 dBFS")
     step.set_defaults(run=loop)
+
+    # lut
+    step = commands.add_parser("lut", help="gm/ID tables of both devices into build/lut")
+    step.add_argument("--force", action="store_true", help="rebuild every table, even one whose key matches")
+    step.add_argument("--jobs", type=int, default=None, help="ngspice runs at a time, one thread each")
+    step.set_defaults(run=lut)
+
+    # size
+    step = commands.add_parser("size", help="integrator R and C from state scaling and the noise budget into design/modulator.toml")
+    step.add_argument("--out", help="design file to write, design/modulator.toml by default")
+    step.set_defaults(run=size)
 
     args = parser.parse_args(argv)
     try:

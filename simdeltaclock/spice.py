@@ -1,5 +1,6 @@
 """ngspice runner"""
 
+import math
 import os
 import re
 import shutil
@@ -108,6 +109,25 @@ def corner_header(corner, limits=LIMITS):
         f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
         f".lib {models / 'cornerRES.lib'} res_{res}",
         f".lib {models / 'cornerCAP.lib'} cap_{cap}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    )) + "\n"
+
+
+def process_header(process, temp, vdd=1.2, kit=KIT):
+    """MOS model, temperature and supply lines for any process and temperature."""
+    if kit not in KITS:
+        raise SpecError(f"unknown kit '{kit}' (known: {', '.join(KITS)})")
+    if process not in PROCESSES:
+        raise SpecError(f"unknown process '{process}' (known: {', '.join(PROCESSES)})")
+    for field, value in (("temp", temp), ("vdd", vdd)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SpecError(f"process header: {field} = {value!r} is not a number")
+
+    models = pdk_root() / kit / "libs.tech" / "ngspice" / "models"
+    return "\n".join((
+        f"* process {process}, {temp} C, {vdd} V",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
         f".temp {temp}",
         f".param vdd={vdd}",
     )) + "\n"

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.signal import windows
 
 from simdeltaclock.bench import fft
 from simdeltaclock.loop import behave, ct, ntf
@@ -146,3 +147,34 @@ def test_garbled_case_and_missing_file_fail(tmp_path, capsys):
     assert fft.main([str(tmp_path / "none.txt"), "--fs-hz", "32e6", "--bw-hz", "250e3"]) == 1
     with capsys.disabled():
         print("  " + capsys.readouterr().err.strip().replace("\n", "\n  "), flush=True)
+
+
+@pytest.mark.parametrize("tone_bin, expected", [(51.3, 0.3), (50.7, -0.3)])
+def test_bin_offset_of_a_tone_between_bins(tone_bin, expected):
+    print(f"Hann-windowed tone at bin {tone_bin}, read around bin {TONE_BIN}", flush=True)
+    magnitude = np.abs(np.fft.rfft(sine(0.5, tone_bin) * windows.hann(POINTS, sym=False)))
+    found = fft.bin_offset(magnitude, TONE_BIN)
+    print(f"  offset {found:+.4f} bin", flush=True)
+    assert found == pytest.approx(expected, abs=1e-3)
+
+
+def test_band_and_centring_messages_in_full():
+    print("band at fs / 2, then a tone at bin 51 measured as bin 53", flush=True)
+    with pytest.raises(ValueError) as band:
+        fft.sndr(sine(0.5, TONE_BIN), FS, FS / 2)
+    noise = np.random.default_rng(10).normal(0.0, 1e-3, POINTS)
+    with pytest.raises(ValueError) as centring:
+        fft.sndr(sine(0.5, TONE_BIN) + noise, FS, BW, tone_bin=53)
+    print(f"  {band.value}\n  {centring.value}", flush=True)
+    assert str(band.value) == "band 1.6e+07 Hz must lie between 0 and fs / 2 = 1.6e+07 Hz"
+    assert str(centring.value) == "tone is not centred on bin 53: bin 51 is larger"
+
+
+def test_repeated_time_fails_as_garbled(capsys):
+    print("tests/cases/repeated_time_record.txt, whose third sample repeats the second's time", flush=True)
+    with pytest.raises(ValueError, match="time column does not rise"):
+        fft.read_record(CASES / "repeated_time_record.txt")
+    assert fft.main([str(CASES / "repeated_time_record.txt"), "--fs-hz", "32e6", "--bw-hz", "250e3"]) == 1
+    captured = capsys.readouterr()
+    with capsys.disabled():
+        print(captured.out + "  " + captured.err.strip(), flush=True)

@@ -85,3 +85,25 @@ def test_good_record_is_read(tmp_path):
     vectors = ideal.read_raw(tmp_path / "states.raw")
     assert sorted(vectors) == ["time", "v(x1)"]
     assert np.array_equal(vectors["v(x1)"], [1.0, 2.0, 3.0])
+
+
+def test_settling_cycles_run_ahead_of_the_record():
+    # The same tone of fs / 64 runs once as 64 settling and 64 recorded cycles, and once as 128 recorded
+    # cycles. Both decks are the same, so the first run must give exactly the second half of the second.
+    print("tone of fs / 64 at -6 dBFS, 64 + 64 cycles against 0 + 128 cycles", flush=True)
+    folder = ideal.BUILD / "settling_check"
+    settled = ideal.tone(LOOP, FS, 64, -6.0, 1, settle=64, folder=folder / "settled")
+    whole = ideal.tone(LOOP, FS, 128, -6.0, 2, settle=0, folder=folder / "whole")
+    print(f"  settled  {''.join('+' if bit > 0 else '-' for bit in settled.bits)}", flush=True)
+    print(f"  whole    {''.join('+' if bit > 0 else '-' for bit in whole.bits[64:])}", flush=True)
+    assert np.array_equal(settled.bits, whole.bits[64:])
+    assert np.array_equal(settled.states, whole.states[64:])
+
+
+def test_ramp_without_a_hold_rises_from_the_start(tmp_path):
+    print("render a ramp source made without hold_s", flush=True)
+    source = ideal.Source("ramp", frequency_hz=FS / 64, start_dbfs=-8.0, slope_db_per_s=1e6)
+    text = ideal.render(LOOP, FS, 64, source, tmp_path).read_text()
+    line = next(line for line in text.splitlines() if line.startswith("bu "))
+    print(f"  {line}", flush=True)
+    assert "max(time - 0.000000000000000e+00, 0)" in line

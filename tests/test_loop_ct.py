@@ -137,3 +137,31 @@ def test_eld_outside_a_period_fails(eld):
     print(f"ELD {eld!r}", flush=True)
     with pytest.raises(SpecError, match="eld_fraction"):
         ct.realize(ntf.synthesize(2, 64), eld)
+
+
+@pytest.mark.parametrize("stretch, accepted", [(2.5e-7, True), (3.8e-7, False)])
+def test_detuned_resonator_just_inside_and_just_past_the_tolerance(stretch, accepted):
+    # Stretching the resonator angles but not the NTF zeros detunes the CT resonator, so its
+    # pulse response misses 1/NTF - 1 by about 0.79e-6 and 1.19e-6 of the largest sample.
+    print(f"order 2, optimal zeros, resonator angle stretched by 1 + {stretch:g}", flush=True)
+    target = ntf.synthesize(2, 64, "optimal")
+    detuned = target._replace(angles=target.angles * (1 + stretch))
+    if accepted:
+        loop = ct.realize(detuned, 0.5)
+        print(f"  realised, miss {loop.mismatch:.3e}", flush=True)
+        assert 0.7e-6 < loop.mismatch < 1e-6
+    else:
+        with pytest.raises(ArithmeticError, match="misses the DT loop filter by 1.19e-06") as error:
+            ct.realize(detuned, 0.5)
+        print(f"  {error.value}", flush=True)
+
+
+def test_miss_equal_to_the_tolerance_is_accepted(monkeypatch):
+    print("set the tolerance to the exact miss of a detuned loop, which must still realise", flush=True)
+    target = ntf.synthesize(2, 64, "optimal")
+    detuned = target._replace(angles=target.angles * (1 + 2.5e-7))
+    monkeypatch.setattr(ct, "TOLERANCE", 1.0)
+    miss = ct.realize(detuned, 0.5).mismatch
+    monkeypatch.setattr(ct, "TOLERANCE", miss)
+    print(f"  tolerance and miss {miss:.6e}", flush=True)
+    assert ct.realize(detuned, 0.5).mismatch == miss

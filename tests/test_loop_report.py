@@ -1,6 +1,7 @@
 """Loop reports and the loop command"""
 
 import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -153,3 +154,87 @@ def test_design_command_writes_the_plots(tmp_path, capsys):
     assert "OSR                         64" in output
     for name in ("ntf", "stf", "rstf"):
         assert (tmp_path / f"{name}.png").stat().st_size > 10000
+
+    # check the scaled section: five corners, the deciding corner at 70 % and a pulse response unchanged
+    section = output[output.index("Scaled loop"):]
+    with capsys.disabled():
+        print(section, flush=True)
+    rows = [line.split() for line in section.splitlines() if line.split()[:1] in (["tt"], ["ss_hot"], ["ss_cold"], ["ff_hot"], ["ff_cold"])]
+    assert len(rows) == 5
+    for index in (1, 2):
+        deciding = next(line for line in section.splitlines() if line.strip().startswith(f"integrator {index}: scale"))
+        corner = deciding.split()[-1]
+        share = float(next(row for row in rows if row[0] == corner)[2 + 2 * index])
+        print(f"  integrator {index}: set by {corner} at {share} %", flush=True)
+        assert share == pytest.approx(70.0, abs=0.05)
+        assert all(float(row[2 + 2 * index]) <= 70.05 for row in rows)
+    assert "RC values of the scaled loop" in section
+
+
+def test_sqnr_of_the_linear_model_by_hand(design):
+    # |NTF|^2 = 16 sin^4(pi f), whose integral up to fb = 1/128 is 16 (3 fb / 8 - sin(2 pi fb) / (4 pi) + sin(4 pi fb) / (32 pi)).
+    # Levels of +-1 give a step of 2, so the noise is 4 / 12 x 2 x that integral = 6.046e-9 against 10^-0.6 / 2 = 0.1256.
+    fb = 1 / 128
+    integral = 16 * (3 * fb / 8 - np.sin(2 * np.pi * fb) / (4 * np.pi) + np.sin(4 * np.pi * fb) / (32 * np.pi))
+    expected = 10 * np.log10(10 ** (-6 / 10) / 2 / (4 / 12 * 2 * integral))
+    found = report.sqnr_ntf(design.ntf, 1)
+    print(f"  |NTF| SQNR at -6 dBFS: {found:.4f} dB against {expected:.4f} dB by hand", flush=True)
+    assert found == pytest.approx(expected, abs=1e-3)
+    assert found == pytest.approx(73.175, abs=1e-3)
+
+
+def test_unity_stf_dc_gain(design):
+    for kind in ("DT", "CT"):
+        figure = design.figures["unity", kind]
+        print(f"  unity {kind}: DC gain {figure.dc_gain:.12f}", flush=True)
+        assert figure.dc_gain == pytest.approx(1, abs=1e-9)
+
+
+def test_table_rows_in_full(design):
+    # The DAC path of integrator 2 has a2 = 2, so RC = 1 / (2 x 32 MHz) = 15.625 ns and R = 100 kOhm / 2
+    # on C2 = 1 / (32 MHz x 100 kOhm) = 312.5 fF.
+    sections = {}
+    for block in report.table(design, "design/spec.toml").split("\n\n"):
+        title, *rows = block.splitlines()
+        sections[title] = rows
+    second = "  2              2.00000   2.00000   0.00000   1.00000   0.00000"
+    comparator = "  comparator               1.00000   0.00000"
+    expected = {
+        "DT prototype, CIFB": [second, comparator],
+        "CT loop, NRZ DAC from 0.5 Ts to 1.5 Ts, coefficients in units of fs": [second, comparator],
+        "RC values, filtering STF, R = 100 kOhm on the first path into each integrator": [
+            "  2           DAC                        2.00000      15.625      50.000      312.50",
+        ],
+    }
+    for title, lines in expected.items():
+        print(f"  {title}", flush=True)
+        for line in lines:
+            print(f"  {line}", flush=True)
+            assert line in sections[title]
+
+
+def test_each_plot_shows_its_own_response(design, tmp_path, monkeypatch):
+    from matplotlib.figure import Figure
+
+    print("titles and legends of the three saved plots", flush=True)
+    shown = {}
+    save = Figure.savefig
+
+    # record each figure as it is saved
+    def spy(figure, path, *args, **options):
+        axes = figure.axes[0]
+        shown[Path(path).name] = (axes.get_title(), [text.get_text() for text in axes.get_legend().get_texts()])
+        return save(figure, path, *args, **options)
+
+    monkeypatch.setattr(Figure, "savefig", spy)
+    report.plots(design, tmp_path)
+    suffix = ", order 2, OSR 64, ELD 0.5 Ts"
+    curves = ["unity, DT", "unity, CT", "filtering, DT", "filtering, CT"]
+    expected = {
+        "ntf.png": (f"|NTF|{suffix}", ["NTF", "BW"]),
+        "stf.png": (f"|STF|{suffix}", [*curves, "BW"]),
+        "rstf.png": (f"|RSTF|{suffix}", ["unity, DT (below the axis)", *curves[1:], "BW"]),
+    }
+    for name, (title, legend) in shown.items():
+        print(f"  {name}: {title}, {legend}", flush=True)
+    assert shown == expected

@@ -88,3 +88,33 @@ def test_osdi_load_errors_are_caught():
     )
     assert len(spice.errors(log)) == 2
     assert spice.figures(log) == {"vgs_mv": 419.0}
+
+
+def test_process_header_matches_corner_header(tmp_path):
+    print("run the NMOS diode at ss, 125 C, 1.08 V and at the corner ss_hot", flush=True)
+    header = spice.process_header("ss", 125, vdd=1.08)
+    assert "mos_ss" in header and ".temp 125" in header and ".param vdd=1.08" in header
+    free = spice.run(CASES / "good.sp", tmp_path / "free", header, expect=["vgs_mv"]).figures["vgs_mv"]
+    corner = spice.run(CASES / "good.sp", tmp_path / "corner", spice.corner_header("ss_hot"), expect=["vgs_mv"]).figures["vgs_mv"]
+    print(f"  vgs_mv = {free} and {corner}", flush=True)
+    assert free == corner
+
+    # check that the process and temperature reach ngspice
+    cold = spice.run(CASES / "good.sp", tmp_path / "cold", spice.process_header("ff", -40), expect=["vgs_mv"]).figures["vgs_mv"]
+    print(f"  vgs_mv at ff, -40 C = {cold}", flush=True)
+    assert cold != free
+
+
+@pytest.mark.parametrize(
+    "arguments, message",
+    [
+        ({"process": "sf", "temp": 27}, "unknown process 'sf'"),
+        ({"process": "tt", "temp": "hot"}, "temp = 'hot' is not a number"),
+        ({"process": "tt", "temp": 27, "vdd": float("nan")}, "vdd = nan is not a number"),
+        ({"process": "tt", "temp": 27, "kit": "nokit"}, "unknown kit 'nokit'"),
+    ],
+)
+def test_process_header_faults_fail(arguments, message):
+    print(f"ask for a process header with {arguments}", flush=True)
+    with pytest.raises(SpecError, match=message):
+        spice.process_header(**arguments)

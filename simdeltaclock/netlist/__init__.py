@@ -9,7 +9,7 @@ import jinja2
 from simdeltaclock.config import ROOT, load_design, load_spec
 
 CELLS = ("ota",)
-BENCHES = ("ota",)
+BENCHES = ("ota", "ota_dc")
 
 
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim")

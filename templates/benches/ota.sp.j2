@@ -48,7 +48,9 @@ let loop = -(v(vgp) - v(vgn))
 let loop_phase = 180 / pi * cph(loop)
 meas ac dc_gain_db find vdb(gain) at=100
 meas ac unity_hz when vdb(gain)=0
-meas ac crossing_hz when vdb(loop)=0
+* Take the last crossing, because the 10 Meg resistors keep the loop gain below 0 dB at DC and
+* a low-gain corner then crosses once on the way up.
+meas ac crossing_hz when vdb(loop)=0 fall=last
 meas ac crossing_phase find loop_phase at=crossing_hz
 let gbw_mhz = unity_hz / 1e6
 let phase_margin_deg = 180 + crossing_phase

@@ -1,0 +1,8 @@
+# limits of a kit that is not on this machine
+kit = "nokit"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27

@@ -1,0 +1,78 @@
+"""simdeltaclock size"""
+
+import tomllib
+
+import pytest
+
+from simdeltaclock import cli
+from simdeltaclock.config import ROOT, SpecError, load_spec
+from simdeltaclock.sizing import size
+
+DESIGN = ROOT / "design" / "modulator.toml"
+
+
+def test_committed_design_is_what_the_command_writes(tmp_path, capsys):
+    print("run simdeltaclock size into a scratch file", flush=True)
+    out = tmp_path / "modulator.toml"
+    with capsys.disabled():
+        assert cli.main(["size", "--out", str(out)]) == 0
+    written, committed = out.read_text(), DESIGN.read_text()
+    assert written.splitlines()[0].startswith("# Written by simdeltaclock size")
+    differing = [
+        f"  {old!r} against {new!r}" for old, new in zip(committed.splitlines(), written.splitlines()) if old != new
+    ]
+    print("\n".join(differing) or "  no line differs", flush=True)
+    assert written == committed, "design/modulator.toml differs from what simdeltaclock size writes"
+
+
+def test_ota_tables_are_carried_over():
+    design = tomllib.loads(DESIGN.read_text())
+    print(f"[ota] holds {len(design['ota'])} entries", flush=True)
+    text = size.toml_tables({"ota": design["ota"]})
+    assert tomllib.loads(text)["ota"] == design["ota"]
+
+
+def test_toml_writer_round_trip():
+    tables = {"a": {"n": 3, "x": 2.0, "small": 1.5e-05, "word": 'say "hi"', "inner": {"y": 0.1}}, "b": {"z": 12345678.9}}
+    text = size.toml_tables(tables)
+    print(text, flush=True)
+    found = tomllib.loads(text)
+    assert found["a"]["n"] == 3 and isinstance(found["a"]["x"], float) and found["a"]["word"] == 'say "hi"'
+    assert found["a"]["inner"]["y"] == 0.1 and found["b"]["z"] == pytest.approx(12345700.0)
+    with pytest.raises(TypeError):
+        size.toml_value([1, 2])
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("swing_share", "1.0", "swing_share"),
+    ("resistor_noise_share", "0.96", "leave nothing"),
+    ("resistor_l_um", "0.0", "resistor_l_um"),
+    ("wiring_pf", '"0.2"', "wiring_pf"),
+])
+def test_bad_sizing_fields_fail(tmp_path, field, value, message):
+    text = (ROOT / "design" / "spec.toml").read_text()
+    start = text.index(f"{field} = ")
+    end = text.index("\n", start)
+    path = tmp_path / "spec.toml"
+    path.write_text(text[:start] + f"{field} = {value}" + text[end:])
+    print(f"{field} = {value}", flush=True)
+    with pytest.raises(SpecError, match=message):
+        size.read_settings(load_spec(path))
+
+
+def test_missing_sizing_table_fails(tmp_path):
+    text = (ROOT / "design" / "spec.toml").read_text().replace("[modulator.sizing]", "[modulator.unused]")
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    print("a specification without [modulator.sizing]", flush=True)
+    with pytest.raises(SpecError, match="sizing"):
+        size.read_settings(load_spec(path))
+
+
+def test_other_orders_fail(tmp_path):
+    text = (ROOT / "design" / "spec.toml").read_text().replace("order = 2", "order = 3")
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    print("size a third-order loop", flush=True)
+    with pytest.raises(SpecError, match="order 2"):
+        size.size(spec=load_spec(path), spec_path=path, folder=tmp_path / "runs")

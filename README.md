@@ -2,7 +2,7 @@
 
 simdeltaclock sizes and builds a clocked continuous-time delta-sigma front end on IHP SG13G2 at 1.2 V. It turns `design/spec.toml` into sized devices, SPICE netlists, ngspice testbenches and Magic layouts for two blocks: a second-order CIFB modulator (one-bit quantizer, NRZ DAC, fs = 32 MHz, BW = 250 kHz) and the 32 MHz Pierce crystal oscillator that clocks it. Every figure must hold from 1.08 to 1.32 V and from -40 to 125 C.
 
-The loop synthesis, its continuous-time mapping, the behavioural loop and an ideal ngspice model that checks it are built, and so is the first cell, the fully differential OTA of the first integrator. The rest of the modulator and the oscillator are still open, and `signoff/pending` lists every item that is not built or not met yet.
+The loop synthesis, its continuous-time mapping, the behavioural loop and an ideal ngspice model that checks it are built, and so is the first cell, the fully differential OTA of the first integrator. The sizing tool builds the gm/ID tables, scales the loop's states against the OTA's linear range at every corner and sizes the resistors and capacitors of both integrators from the noise budget. The rest of the modulator and the oscillator are still open, and `signoff/pending` lists every item that is not built or not met yet.
 
 ## Setting up
 
@@ -10,10 +10,10 @@ On a fresh machine, run one of these from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | creates the virtual environment in `.venv`, installs the package, and runs the main job on the default design: the loop report, then every netlist, testbench and layout into `build/` |
+| `make` | creates the virtual environment in `.venv`, installs the package, and runs the main job on the default design: the gm/ID tables, the loop report, then every netlist, testbench and layout into `build/` |
 | `make test` | does the same, then runs the tests, signs off every block with `signoff run`, and prints `signoff/pending`. This is what CI runs |
 
-`make build` prints the loop report and rebuilds the netlists and layouts, and `make lock` copies the locked specification files into `signoff/`.
+`make build` builds any gm/ID table that is missing or out of date, prints the loop report and rebuilds the netlists and layouts, and `make lock` copies the locked specification files into `signoff/`.
 
 ## Tools
 
@@ -34,8 +34,10 @@ The Python packages are numpy, scipy, jinja2, pandas, matplotlib and pytest, all
 
 | Command | What it does |
 |---|---|
-| `simdeltaclock loop` | synthesises the NTF, realises the CIFB coefficients, maps them to continuous time with the half-sample delay and the k0 pulse, prints the loop report and writes the plots to `build/loop/` (`doc/loop.rst`) |
+| `simdeltaclock loop` | synthesises the NTF, realises the CIFB coefficients, maps them to continuous time with the half-sample delay and the k0 pulse, prints the loop report with the scaled loop and its swing at every corner, and writes the plots to `build/loop/` (`doc/loop.rst`) |
 | `simdeltaclock loop --check` | checks the loop as built: closed-loop poles inside the unit circle and a behavioural SQNR above 60 dB at -6 dBFS; exits with 1 and `loop UNSTABLE` otherwise |
+| `simdeltaclock lut` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, ss and ff and -40, 27 and 125 C into `build/lut/`, keeping every table whose key still matches (`--force` rebuilds them, `--jobs` sets the ngspice runs at a time) |
+| `simdeltaclock size` | scales the loop against the OTA's linear range at every corner, sizes the integrators' resistors and capacitors from the noise budget, prints the sizing report and writes `design/modulator.toml` (`doc/sizing.rst`) |
 | `simdeltaclock build` | writes `build/netlist/*.spice`, `build/benches/*.sp` and `build/gds/*.gds` |
 | `simdeltaclock headroom` | runs the OTA's operating point at ss_cold and ss_hot and checks every tail and mirror |
 | `simdeltaclock cost` | times a transient of the first integrator for 1000 cycles at 3 ns and 0.5 ns steps (`doc/budget.rst`) |
@@ -48,6 +50,7 @@ Run them as `.venv/bin/python -m simdeltaclock COMMAND`. Every ngspice run of th
 |---|---|
 | `doc/loop.rst` | the NTF, the CIFB and CT coefficients, the STF options and the RC values |
 | `doc/ota.rst` | the OTA's topology, hand calculation and results |
+| `doc/sizing.rst` | the gm/ID tables, the state scaling, the integrator values and the noise budget |
 | `doc/layout.rst` | how the layouts are drawn |
 | `doc/budget.rst` | the measured cost of a transient and the CI times |
 | `doc/design_review.rst` | the findings of the design review and the test or run that covers each |
