@@ -9,6 +9,8 @@ import threading
 from pathlib import Path
 from typing import NamedTuple
 
+import numpy as np
+
 from simdeltaclock.config import KITS, ROOT, SpecError, need, read_toml
 
 KIT = "ihp-sg13g2"
@@ -241,3 +243,23 @@ def run(deck, folder, header="", control=None, seed=SEED, expect=(), max_lines=M
     if missing:
         raise SimulationError(f"figures {', '.join(missing)} missing from {log}")
     return Result(result, log)
+
+
+def read_columns(path, names, error=SimulationError, exact=False):
+    """Columns of a wrdata file whose first line starts with names, as one float array a row.
+
+    With exact, the file must hold no more columns than names.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: {' '.join(names)} file not found")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split()[: len(names)] != list(names):
+        raise error(f"{path}: header is not '{' '.join(names)}'")
+    try:
+        table = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as problem:
+        raise error(f"{path}: unparsed line ({problem})") from problem
+    if table.shape[1] < len(names) or (exact and table.shape[1] != len(names)):
+        raise error(f"{path}: {table.shape[1]} columns, {len(names)} expected")
+    return table

@@ -118,18 +118,7 @@ def pick(vin, vout, compression_db=COMPRESSION_DB):
 
 def read_transfer(path):
     """Sweep and differential output columns of the bench's wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise RangeError(f"{path}: transfer file not found")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split()[:2] != ["v-sweep", "vout"]:
-        raise RangeError(f"{path}: header is not 'v-sweep vout'")
-    try:
-        table = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise RangeError(f"{path}: unparsed line ({error})") from error
-    if table.shape[1] < 2:
-        raise RangeError(f"{path}: fewer than two columns")
+    table = spice.read_columns(path, ("v-sweep", "vout"), RangeError)
     return table[:, 0], table[:, 1]
 
 

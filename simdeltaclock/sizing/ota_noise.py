@@ -61,18 +61,7 @@ def control(low_hz, high_hz, points=POINTS):
 
 def read_spectrum(path):
     """Frequency and input noise density columns of the wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseError(f"{path}: spectrum file not found")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split()[:2] != ["frequency", "inoise_spectrum"]:
-        raise NoiseError(f"{path}: header is not 'frequency inoise_spectrum'")
-    try:
-        table = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise NoiseError(f"{path}: unparsed line ({error})") from error
-    if table.shape[1] != 2:
-        raise NoiseError(f"{path}: {table.shape[1]} columns, 2 expected")
+    table = spice.read_columns(path, ("frequency", "inoise_spectrum"), NoiseError, exact=True)
     return table[:, 0], table[:, 1]
 
 
