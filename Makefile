@@ -42,6 +42,7 @@ pytest: venv
 
 signoff: build
 	signoff run signoff/modulator.toml
+	signoff run signoff/oscillator.toml
 
 test: build pytest signoff
 	@echo "== signoff/pending"

@@ -30,16 +30,34 @@ CI time
 
 CI runs ``bash .ci/run`` on a fresh clone: it creates the virtual environment, builds every netlist and layout, runs pytest, signs off the modulator (today only the OTA is built) and prints ``signoff/pending``.
 
-These runs of ``bash .ci/run`` on a fresh clone with an empty HOME measured the whole job, on commit 61470b3:
+These runs of ``bash .ci/run`` on a fresh clone with an empty HOME measured the whole job on this machine (8 cores):
 
-=====================================  =========  ====================================  ===========  ========
-Run                                    Cores      Virtual environment (pip from PyPI)   pytest       Total
-=====================================  =========  ====================================  ===========  ========
-``bash .ci/run``                       8          59 s                                  251 s        361 s
-``taskset -c 0,1 bash .ci/run``        2          57 s                                  296 s        427 s
-=====================================  =========  ====================================  ===========  ========
+=====================================  ==========  =========  ====================================  ===========  ========
+Run                                    Commit      Cores      Virtual environment (pip from PyPI)   pytest       Total
+=====================================  ==========  =========  ====================================  ===========  ========
+``bash .ci/run``                       61470b3     8          59 s                                  251 s        361 s
+``taskset -c 0,1 bash .ci/run``        61470b3     2          57 s                                  296 s        427 s
+``bash .ci/run``                       1dc6c4a     8          54 s                                  304 s        443 s
+``taskset -c 0,1 bash .ci/run``        a77ca71     2          54 s                                  343 s        510 s
+=====================================  ==========  =========  ====================================  ===========  ========
 
-Most of the time goes to the agreement tests of the ideal model (about 3 minutes, see below) and to installing the Python packages. Building the OTA's layout takes about 4 s, and ``signoff run signoff/modulator.toml`` about 45 s on 8 cores (DRC 14 s, LVS and extraction 2 s each, the ota bench at five corners and 30 mismatch seeds 11 s, and the eld_sign fault 24 s). Every transient bench that is added later must set ``minutes`` in its ``[[bench]]`` entry from a measured run, and its time must be added to this page.
+Most of the time goes to the agreement tests of the ideal model (about 3 minutes, see below) and to installing the Python packages. Building the OTA's layout takes about 4 s, and ``signoff run signoff/modulator.toml`` about 45 s on 8 cores (DRC 14 s, LVS and extraction 2 s each, the ota bench at five corners and 30 mismatch seeds 10 s, and the eld_sign fault 24 s). Every transient bench that is added later must set ``minutes`` in its ``[[bench]]`` entry from a measured run, and its time must be added to this page.
+
+The sizing step added about 80 s on 8 cores and 80 s on 2. The gm/ID tables take 15 to 41 s (below), the loop report now measures the passives and the OTA's range at five corners (about 18 s), and the new tests add about 50 s, most of it the regeneration of ``design/modulator.toml`` (about 20 s) and the tables and direct simulations of ``tests/test_lut.py`` (about 30 s).
+
+gm/ID tables
+------------
+
+``simdeltaclock lut`` builds 18 tables, one ngspice run each, with as many runs at a time as the job has cores. These runs of ``simdeltaclock lut --force`` each took the least of three, with the deck ``tests/cases/good.sp`` run after each as a reference:
+
+=====================================  =========  ===========  ==================  ==========  ================================
+Run                                    Jobs       Tables       Reference (good)    Ratio       Load (uptime, 1 minute)
+=====================================  =========  ===========  ==================  ==========  ================================
+all 8 cores                            8          15.2 s       0.177 s             85          0.6 before, 3.1 after
+``taskset -c 0,1``                     2          40.8 s       0.242 s             169         3.4 to 4.5 from other work
+=====================================  =========  ===========  ==================  ==========  ================================
+
+The 18 tables cost about 77 core-seconds in all, 3.6 to 5.0 s each on an idle core, against the 3 core-minutes of the plan's budget line. In the CI runs above the command printed 141 s of table time over 8 jobs (about 18 s of wall time) on 8 cores and 84 s over 2 jobs (about 42 s) on 2. A table took about 8 s with eight runs at a time and about 4.6 s with two. A second ``make`` keeps every table whose key matches, in about 2 s.
 
 Maximum step of the transient benches
 -------------------------------------
