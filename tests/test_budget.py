@@ -52,6 +52,35 @@ def test_over_budget_leaves_no_ota_noise():
     assert found.ota1_left_v2 < 0 and math.isnan(found.ota1_left_nv)
 
 
+@pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_least_margin_in_either_order(order):
+    # tt leaves 52.5 - 26.5 = 26.0 nV/rtHz, ff_hot 44.7 - 33.6 = 11.1
+    entries = {
+        "tt": budget.corner_budget("tt", 27.0, VALUES, 4.5214e-9, BW, 64, 0.05),
+        "ff_hot": budget.corner_budget("ff_hot", 125.0, VALUES, 4.5214e-9, BW, 64, 0.05),
+    }
+    densities = {name: (entries[name].ota1_left_nv - margin) * 1e-9 for name, margin in (("tt", 26.0), ("ff_hot", 11.1))}
+    entry, margin = budget.least_margin([entries[name] for name in order], densities)
+    print(f"corners {order}: least margin {margin:.2f} nV/rtHz at {entry.corner}", flush=True)
+    assert entry.corner == "ff_hot" and margin == pytest.approx(11.1)
+
+
+@pytest.mark.parametrize("density, total, message", [
+    (None, 4.5214e-9, "density"),
+    (math.nan, 4.5214e-9, "density"),
+    (0.0, 4.5214e-9, "density"),
+    (30e-9, 1e-9, "no noise"),
+])
+def test_least_margin_fails_without_a_margin(density, total, message):
+    print(f"density {density!r}, target {total:g} V2", flush=True)
+    entry = budget.corner_budget("tt", 27.0, VALUES, total, BW, 64, 0.05)
+    densities = {} if density is None else {"tt": density}
+    with pytest.raises(ValueError, match=message):
+        budget.least_margin([entry], densities)
+    with pytest.raises(ValueError, match="no corners"):
+        budget.least_margin([], densities)
+
+
 @pytest.mark.parametrize("field", ["rin", "c1", "rk0"])
 @pytest.mark.parametrize("value", [0.0, -1.0, math.nan, "1e5"])
 def test_garbled_values_fail(field, value):

@@ -123,3 +123,23 @@ def largest_units(unit_ohm, corners, total_v2, bw_hz, share):
     if units < 1:
         raise ValueError(f"not even one unit of {unit_ohm:g} ohm fits the budget at {corner}")
     return units, corner
+
+
+def least_margin(budgets, densities):
+    """The budget whose first-OTA allowance exceeds the measured density by least, with that margin in nV/rtHz.
+
+    densities maps a corner to the first OTA's rms input density in V/rtHz. A corner with no noise left,
+    or without a usable density, fails.
+    """
+    if not budgets:
+        raise ValueError("no corners to compare")
+    margins = []
+    for entry in budgets:
+        density = densities.get(entry.corner)
+        if isinstance(density, bool) or not isinstance(density, (int, float)) or not math.isfinite(density) or density <= 0:
+            raise ValueError(f"corner {entry.corner}: OTA density {density!r} is not a number above 0")
+        if not math.isfinite(entry.ota1_left_nv):
+            raise ValueError(f"corner {entry.corner}: the budget leaves no noise for the first OTA")
+        margins.append((entry.ota1_left_nv - 1e9 * density, entry))
+    margin, entry = min(margins, key=lambda pair: pair[0])
+    return entry, margin

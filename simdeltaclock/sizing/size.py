@@ -167,6 +167,10 @@ def size(spec=None, design=None, folder=RUNS, spec_path=SPEC):
                 name, temp_c, corner_values, total_v2, bw_hz, fs_hz / (2 * bw_hz), settings.ota2_noise_share
             )
         )
+    exhausted = [entry.corner for entry in budgets if not entry.ota1_left_v2 > 0]
+    if exhausted:
+        raise ArithmeticError(f"the budget leaves no noise for the first OTA at {', '.join(exhausted)}")
+
     # compare the loop as sized with the ideal one
     built = integrators.realised(scaled, sized, fs_hz)
     sqnr_db = tuple(mean_sqnr(candidate, fs_hz, bw_hz) for candidate in (loop, built))
@@ -317,8 +321,8 @@ def report_text(sizing):
         "  shares of the budget; OTA noise in nV/rtHz differential at the input, rms over the band;",
         "  kT/C over the OSR is shown for comparison and not added",
     ]
-    tightest = min(sizing.budgets, key=lambda entry: entry.ota1_left_nv - sizing.noise[entry.corner].rms_density * 1e9)
-    lines.append(f"  first OTA's least margin at {tightest.corner}")
+    tightest, margin = budget.least_margin(sizing.budgets, {name: found.rms_density for name, found in sizing.noise.items()})
+    lines.append(f"  first OTA's least margin {margin:+.1f} nV/rtHz at {tightest.corner}")
     return "\n".join(lines)
 
 
