@@ -38,8 +38,8 @@ R15    minor     The jitter relation misses the factor 2 of both sidebands and t
 R16    minor     ngspice 45 exits 0 after a failed measure and an OSDI load error.           The runner fails on error lines and failed measures            ``tests/test_spice.py``
 R17    minor     The flipped ELD sign stays bounded at 56 dB, so a bounded-run check         Pole check and SQNR floor together                             ``tests/test_stability.py``, fault
                  misses it.                                                                                                                                 ``eld_sign``
-R18    minor     The quarter-tail fault acts through GBW, so whether it is caught depends    Behavioural sweep of SNDR against GBW before the fault is      pending ``review:R18``
-                 on the GBW margin.                                                          relied on
+R18    minor     The quarter-tail fault acts through GBW, so whether it is caught depends    Behavioural sweep of SNDR against GBW before the fault is      the sweep in ``simdeltaclock size`` (``doc/loop.rst``); the
+                 on the GBW margin.                                                          relied on                                                      fault itself pending ``review:R18``
 =====  ========  ==========================================================================  =============================================================  ===========================================================
 
 Second review
@@ -107,15 +107,15 @@ A reading of the plan's revision after the first OTA found eight more cases. Eac
    * - T3
      - The second OTA's closed-loop pole adds loop delay to the a2 and k0 paths, which the half-sample mapping does not see (67.8 dB at 124 MHz and 66.4 dB at 60 MHz against 69.4 dB).
      - The mapping takes each OTA's closed-loop response at the middle of its corner spread, and the second OTA's GBW is sized so that its spread costs less than 1 dB.
-     - pending ``review:T3``
+     - ``simdeltaclock.loop.ota.compensate`` in ``simdeltaclock size``, the study of ``doc/loop.rst`` (0.75 +- 0.22 dB at the chosen GBW, 0.51 +- 0.14 dB with 25 % more), the row ``ota2_gbw`` (73 MHz) and ``tests/test_loop_ota.py``.
    * - T4
      - A quarter tail held to tt is caught at neither OTA, because it costs least there.
      - The patch cuts the tail of the OTA that the behavioural GBW sweep names, and the fault has its own row at the corner that the sweep names.
-     - pending ``review:T4``
+     - The sweep names the second OTA at ff_hot (4.9 dB, ``doc/loop.rst``). The patch and the row are pending ``review:T4``.
    * - T5
      - Two OTAs drawn like the first extract to 146 transistors, and the CI table came to about 70 minutes on 2 cores.
      - Both OTAs are redrawn with wide fingers toward 100 transistors for the modulator, and the steady bench is loaded by the clock buffer only. A measured time over 60 minutes on 2 cores becomes a ``budget:`` row.
-     - pending ``review:T5``
+     - Both OTAs are redrawn and extract to 40 and 42 transistors, not 26 each, because the mirrors need whole fingers of one width (``doc/ota.rst``). The modulator's count and the CI table with its transient benches are pending ``review:T5``.
    * - T6
      - An overload ramp of 4096 cycles reads a lower swing peak than 8192 cycles do.
      - The ramp stays at 8192 cycles.
@@ -129,7 +129,7 @@ A reading of the plan's revision after the first OTA found eight more cases. Eac
      - The regulator's damping is at least 0.7, both steady runs start within 5 % of the predicted amplitude, and the run length follows from the designed settling time.
      - pending ``review:T8``
 
-Note that the corner of smallest RC in the modulator's corner table is ff_cold, not ss_hot as the cases T2 and T4 assume (``doc/sizing.rst``). The duty-limit runs and the fault's row will take the corner that the loop and the sweep name, whichever it is.
+Note that the corner of smallest RC in the modulator's corner table is ff_cold, not ss_hot as the cases T2 and T4 assume (``doc/sizing.rst``). The duty-limit runs will take the corner that the loop names, and the sweep has named ff_hot for the fault's row, where the RC is largest and both OTAs are slowest.
 
 Mutation draw
 -------------

@@ -119,12 +119,80 @@ The behavioural loop (``simdeltaclock.loop.behave``) simulates the CT loop as th
 Option        Effect
 ============  ==========================================================================================
 rc_scale      every RC path coefficient, k0 included, is divided by it (0.81 and 1.21 are the RC corners)
-dc_gain       OTA DC gain A0 in V/V, so each integrator leaks at sigma / A0 (eq. III.13)
-gbw_hz        OTA GBW, so each integrator output follows through a pole at GBW + sigma with a gain of GBW / (GBW + sigma) (eq. III.14)
+dc_gain       OTA DC gain A0 in V/V, one for both or one per integrator, so an integrator leaks at sigma / A0 (eq. III.13)
+gbw_hz        OTA GBW, one for both or one per integrator, so an integrator output follows through a pole at GBW + sigma with a gain of GBW / (GBW + sigma) (eq. III.14)
 jitter_s      rms of a Gaussian offset on each DAC edge, returned per cycle in ``edges_s``
 ============  ==========================================================================================
 
-Here sigma is the sum of the coefficients of all paths into the integrator, times fs, because every resistor loads the virtual ground. It is 2 fs for the first integrator and 6.5 fs for the second, where both k0 resistors count. The two equations are those of Wideband Analog-to-Digital Converter Design for Power Amplifiers Linearization, section III.2.1, applied one after the other with 1/RC replaced by sigma. The GBW is in rad/s in these equations.
+Here sigma is the sum of the coefficients of all paths into the integrator, times fs, because every resistor loads the virtual ground. It is 2 fs for the first integrator and 6.5 fs for the second of the unscaled loop, where both k0 resistors count, and about 0.24 fs and 0.9 fs of the scaled loop that is built. The two equations are those of Wideband Analog-to-Digital Converter Design for Power Amplifiers Linearization, section III.2.1, applied one after the other with 1/RC replaced by sigma. The GBW is in rad/s in these equations. An entry of None leaves that integrator ideal.
+
+Finite OTAs
+-----------
+
+The second OTA's closed-loop response sits in series with the a2 and k0 paths, so it adds delay to the loop that the
+half-sample mapping does not see. Its output at the sampling edge lags the k0 pulse, the first sample of the pulse
+response falls (by a fifth at 60 MHz on the scaled loop), and the closed-loop poles move out. ``simdeltaclock.loop.ota``
+holds the tools for this:
+
+=====================  ===============================================================================================
+Function               Use
+=====================  ===============================================================================================
+``compensate``         a1, a2 and k0 solved so that the pulse response with the given OTAs matches 1/NTF - 1 on
+                       samples 1 and 2 and on the step from sample 3 to 4, repeated until the OTA poles, which
+                       follow the path loads, settle
+``sndr``               mean SNDR of the behavioural loop over four phases at one RC and one pair of OTAs
+``needs``, ``spread``  the least GBW and DC gain per OTA for a given loss, and the loss at both ends of a GBW spread
+``corners``            the SNDR at each corner with that corner's RC, GBWs and DC gains
+``quarter_tail``       the OTA and corner where a tail cut to a quarter costs most SNDR
+=====================  ===============================================================================================
+
+The solve points of ``compensate`` were chosen on the scaled loop with 60 MHz on both OTAs. Exact on samples 1 to 3,
+the slope of the sampled ramp came out 22 % high and the SQNR at RC 0.804 fell to 58.5 dB. Least squares over 128
+samples followed the large late samples and gave 67.3, 68.1 and 67.0 dB at RC 0.804, 1 and 1.232. Samples 1 and 2
+with the step from 3 to 4 gave 70.2, 69.8 and 68.8 dB. ``tests/test_loop_ota.py`` holds the mapping and the sweep to
+these properties on a few points.
+
+The sizing maps the loop at the geometric middle of each OTA's GBW over the corners (``doc/sizing.rst``). How much the
+second OTA needs was found with ``doc/scripts/ota_gbw_study.py``, which pairs each corner's RC with both OTAs' GBW at
+that corner (the first OTA at 74 MHz at tt, the second at the grid value, both moving with the corner as the sizing
+predicts), maps at the middle, and averages 32 runs per point (four bins and eight phases) against the loop with ideal
+OTAs at the same RC. Its worst corner, with the standard error of the loss:
+
+======================  ============  ============  =============================
+Second OTA's GBW at tt  Worst corner  Loss dB       Against the 1 dB limit
+======================  ============  ============  =============================
+60 MHz                  ff_hot        1.50 +- 0.17  above
+80 MHz                  ff_hot        1.11 +- 0.17  above, by 0.6 standard errors
+100 MHz                 ss_cold       0.75 +- 0.22  below, by 1.2 standard errors
+125 MHz                 ff_hot        0.51 +- 0.14  below, by 3.4 standard errors
+160 MHz                 ss_cold       0.29 +- 0.19  below
+125 MHz, not mapped     ss_hot        3.66 +- 0.23  above
+======================  ============  ============  =============================
+
+The run took 107 s on five processes (``OMP_NUM_THREADS=1 python doc/scripts/ota_gbw_study.py``). Mapping with the
+OTAs' response is worth 2 to 4 dB at four of the five corners. The second OTA's GBW at its slowest corner is 0.73
+times its tt value, so the sizing asks for 73 MHz there, the 100 MHz row, with a 6 % margin for the sizing's own
+error (``[modulator.ota2]`` of ``design/spec.toml``). At ff_cold the mapped loop beats the ideal one by 1 to 2 dB,
+which is a more aggressive loop than the one synthesised, not a gain to count on.
+
+``simdeltaclock size`` runs the loop as built with the predicted OTAs at every corner and adds the thermal noise of
+the budget. Its run on the present design printed:
+
+=========  ========  ==========  ==========  ========  =========  ===================  ===================
+Corner     RC        GBW1 MHz    GBW2 MHz    SNDR dB   Ideal dB   First OTA's tail/4   Second OTA's tail/4
+=========  ========  ==========  ==========  ========  =========  ===================  ===================
+tt         +0.0 %    75.6        101.8       68.31     69.86      66.91                63.69
+ss_hot     -17.3 %   55.8        79.9        66.99     69.30      65.26                63.21
+ss_cold    +19.7 %   92.1        114.0       67.98     69.88      66.97                65.16
+ff_hot     +23.2 %   55.6        77.7        66.50     70.58      64.90                61.62
+ff_cold    -19.6 %   104.5       137.9       68.66     68.61      67.81                65.11
+=========  ========  ==========  ==========  ========  =========  ===================  ===================
+
+The SNDR holds the OTAs and the thermal noise, and the ideal column neither. The last two columns are the same run
+with one OTA's tail cut to a quarter of its width, as the sizing predicts it: the first OTA's quarter tail mostly
+raises its noise, the second's mostly lowers its GBW. The second costs most, 4.9 dB at ff_hot,
+where it leaves 61.6 dB. That is the OTA and the corner that the fault of the next release is held to. A four-phase
+figure scatters by about 0.2 to 0.3 dB, so the corner could as well be tt (4.6 dB).
 
 SNDR and maximum stable input
 -----------------------------

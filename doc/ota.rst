@@ -1,11 +1,17 @@
-OTA of the first integrator
-===========================
+OTAs of the integrators
+=======================
 
-The OTA is a fully differential two-stage Miller amplifier. An NMOS pair (xm1, xm2) with a tail current source (xmt) drives PMOS loads, and PMOS common-source stages (xm6a, xm6b) with NMOS current sinks (xm7a, xm7b) drive the outputs. Each side is compensated by a cap_cmim Miller capacitor in series with an rppd nulling resistor. Every current is mirrored from the ``ibias`` pin, which sinks 10 uA into the diode xmb.
+Each integrator has its own OTA, and both are drawn from one template (``templates/cells/ota.sp.j2``) as the cells
+``ota1`` and ``ota2``. The OTA is a fully differential two-stage Miller amplifier. An NMOS pair (xm1, xm2) with a tail
+current source (xmt) drives PMOS loads, and PMOS common-source stages (xm6a, xm6b) with NMOS current sinks (xm7a,
+xm7b) drive the outputs. Each side is compensated by a cap_cmim Miller capacitor in series with an rppd nulling
+resistor. Every current is mirrored from the ``ibias`` pin, which sinks 10 uA into the diode xmb.
 
-Each first-stage load is split in two. The long device xm3 (xm4) carries about two thirds of the current from a fixed gate bias (pbias, from xmnb and the diode xmpb). The short device xm3c (xm4c) carries the rest and is driven by the common-mode feedback. Two NMOS pairs compare each output with vcm, and their summed current sets the gate of the trim devices through the diode xmd1. The long fixed loads keep the flicker noise low, and the short trim devices keep the pole at the feedback node well above the common-mode loop's crossover. With the whole load on the feedback node, that pole sat near 5 MHz and the common-mode phase margin fell to between 0 and 21 degrees.
-
-The input pair is NMOS because every virtual ground sits at vcm = 0.6 V, which leaves a PMOS pair no headroom for its tail at 1.08 V and -40 C.
+Each first-stage load is split in two. The long device xm3 (xm4) carries half of the current from a fixed gate bias
+(pbias, from xmnb and the diode xmpb). The short device xm3c (xm4c) carries the rest and is driven by the
+common-mode feedback. Two NMOS pairs compare each output with vcm, and their summed current sets the gate of the trim
+devices through the diode xmd1. The input pair is NMOS because every virtual ground sits at vcm = 0.6 V, which leaves
+a PMOS pair no headroom for its tail at 1.08 V and -40 C.
 
 Ports
 -----
@@ -25,54 +31,143 @@ A rise of inp raises outp.
 Requirements
 ------------
 
-The first reference thesis (Wideband Analog-to-Digital Converter Design for Power Amplifiers Linearization, section III.5) asks for at least 40 dB of DC gain and a gain-bandwidth of 2 pi fs in rad/s. The project asks for more bandwidth. These rows of ``signoff/modulator.toml`` must hold at every corner on the extracted netlist, with the first integrator's own load:
+The first reference thesis (Wideband Analog-to-Digital Converter Design for Power Amplifiers Linearization, section
+III.5) asks for at least 40 dB of DC gain and a gain-bandwidth of 2 pi fs in rad/s. The loop asks more of the second
+OTA, whose response sits in series with the a2 and k0 paths (``doc/loop.rst``). These rows of
+``signoff/modulator.toml`` must hold at every corner on the extracted netlist, each OTA with its own integrator's load:
 
-=======================  ===============  ====================================================
-Row                      Limit            Figure
-=======================  ===============  ====================================================
-ota_dc_gain              >= 40 dB         open-loop differential gain at 100 Hz
-ota_gbw                  >= 48 MHz        unity-gain frequency of the open-loop gain (1.5 fs)
-ota_phase_margin         >= 60 deg        phase margin of the integrator's loop gain
-ota_cm_phase_margin      >= 60 deg        phase margin of the common-mode loop
-ota_cm_offset            -50 to 50 mV     output common mode against vcm
-=======================  ===============  ====================================================
+=============================  ========  ========  ====================================================
+Row (ota1\_, ota2\_)           ota1      ota2      Figure
+=============================  ========  ========  ====================================================
+dc_gain                        >= 40 dB  >= 40 dB  open-loop differential gain at 100 Hz
+gbw                            >= 48     >= 73     unity-gain frequency of the open-loop gain, MHz
+phase_margin                   >= 60     >= 60     phase margin of the integrator's loop gain, deg
+cm_phase_margin                >= 60     >= 60     phase margin of the common-mode loop, deg
+cm_offset                      +-50 mV   +-50 mV   output common mode against vcm
+cm_offset_mismatch             +-50 mV   +-50 mV   the same over 30 mismatch seeds at tt
+phase_margin_mismatch          >= 60     >= 60     phase margin over 30 mismatch seeds at tt
+=============================  ========  ========  ====================================================
 
-The testbench (``templates/benches/ota.sp.j2``) places the OTA in the first integrator with the values that ``simdeltaclock size`` writes into ``design/modulator.toml`` (``doc/sizing.rst``): Rin = Rdac = 91.7 kOhm from each virtual ground, C1 = 3.48 pF from each output back to its virtual ground, 0.2 pF of wiring at each output, and the 15.7 kOhm coupling resistor of the second integrator from each output to vcm. A 10 MOhm resistor across each C1 closes the loop at DC. The loop is opened at the OTA's gates by 1 kH inductors, so the open-loop gain and the loop gain are read in one .ac run. With a low DC gain the 10 MOhm resistors keep the loop gain below 0 dB at the lowest frequencies, so it crosses 0 dB once on the way up, and the phase margin is read at its last crossing. The common-mode loop gain T comes from the response H of the output common mode to the vcm pin alone, as T = H / (1 - H), so no node inside the cell has to be opened. The input noise density is read at 100 kHz from .noise.
+The first OTA's 48 MHz is 1.5 fs. The second OTA's 73 MHz is what the loop needs at its slowest corner for the
+corner spread to cost less than 1 dB (``doc/loop.rst``). The first OTA must also keep its in-band noise inside the
+budget of ``doc/sizing.rst``, and every tail and mirror of both OTAs must keep 50 mV of VDS above VDSsat at ss_cold
+and ss_hot (``simdeltaclock headroom``).
 
-Hand calculation
-----------------
+Testbench
+---------
 
-The OTA's sizes in ``design/modulator.toml`` come from this calculation, which was made for the first bench's load (Rin = Rdac = 100 kOhm, C1 = 1 pF and a 100 kOhm coupling resistor). The gm/ID tables of the sizing tool will replace it.
+The testbench (``templates/benches/ota.sp.j2``, rendered as ``build/benches/ota1.sp`` and ``ota2.sp``) places the OTA
+in its integrator with the values of ``design/modulator.toml``: for ota1 Rin and Rdac from each virtual ground, C1
+back from each output, 0.2 pF of wiring and the coupling resistor of the second integrator to vcm at each output;
+for ota2 Rc, Rdac2 and both k0 resistors from each virtual ground, C2 back from each output and 0.2 pF at each
+output for the comparator and its wiring. The loop is opened at the OTA's gates by 1 MH inductors, so the open-loop
+gain and the loop gain are read in one .ac run, and the phase margin is read at the last 0 dB crossing of the loop
+gain. The common-mode loop gain T comes from the response H of the output common mode to the vcm pin alone, as
+T = H / (1 - H). The input noise density is read at 100 kHz from .noise.
 
-1. The tail carries 20 uA, so each input device carries 10 uA. Each side is two units of 8/2 um. Near weak inversion gm/ID is about 17 /V, so gm1 is about 170 uS (the .op at tt gives 2 x 85 uS).
-2. The Miller capacitor sets the unity-gain frequency, GBW = gm1 / (2 pi Cc). At 125 C gm/ID falls by about a quarter, and cap_cmim at wcs is about 10 % larger, so the typical GBW is set near 1.8 times the 48 MHz bound. A 14 x 14 um cap_cmim gives Cc = 196 um2 x 1.5 fF/um2 + 56 um x 0.04 fF/um = 0.296 pF, and GBW = 170 uS / (2 pi 0.296 pF) = 91 MHz. (The calculation first took 0.19 fF/um for the perimeter, 0.305 pF. The kit's cmim_core model has 0.04 fF/um.)
-3. The second pole is gm6 / CL. The output sees 0.2 pF of load, C1 in series with the virtual ground's capacitance (about 0.15 pF), the drain capacitances and the common-mode sense gates, about 0.4 pF in all. For 60 degrees the second pole must lie at about 2.2 GBW, so gm6 >= 2 pi x 2.2 x 89 MHz x 0.4 pF = 490 uS. Each second stage carries 55 uA (mirror ratio 5 from the 10 uA diode, plus channel-length modulation at its higher VDS), and the 40/0.5 um PMOS gives 715 uS.
-4. The nulling resistor is set to about 3/gm6, so the Miller zero moves into the left half plane and adds phase. An rppd of 0.5 x 8 um is 16 squares at 260 Ohm, about 4.2 kOhm with its heads.
-5. The DC gain is (gm1 / (gds1 + gds3 + gds3c)) (gm6 / (gds6 + gds7 + 1/Rnext)). The .op at tt gives 170 uS / 5.9 uS = 29 and 715 uS / 34.8 uS = 20.5, so A0 = 595, or 55.5 dB, against 55.4 dB from .ac.
-6. The common-mode sense pairs (4/1 um at 2.5 uA each) feed the diode xmd1 (12/1 um at 5 uA), and the trim devices (8/1 um) mirror two thirds of it, about 3.3 uA per side. The fixed loads (11.5/4 um) take the other 6.5 uA. Their ratio to xmpb was set from the .op, because the NMOS mirrors off ibias carry about 10 % more than their width ratio at their higher VDS. The common-mode loop crosses over at about gm_cm x 2/3 / (2 pi Cc) = 51 uS x 0.67 / (2 pi 0.305 pF) = 18 MHz, and the pole at the feedback node lies at about gm_d1 / C = 77 uS / (2 pi 0.15 pF) = 80 MHz.
-7. Headroom decides the pair and tail sizes. At ss, 125 C, every mirror off ibias has a VDSsat of about 0.2 V. The 8/2 input units and the 4/1 common-mode pairs keep their sources high enough that the tails xmt, xmta and xmtb keep more than 50 mV above VDSsat (``simdeltaclock headroom``).
+A resistor across each integrating capacitor closes the loop at DC. It is 40 times the resistance at the virtual
+ground, so the OTA's input offset reaches the outputs 41 times larger. It was 10 MOhm, which multiplied the offset by
+220 for ota1 and by about 900 for ota2. Under mismatch one output then left its range, the common-mode sense pairs
+saturated, and the row ``cm_offset_mismatch`` read the rail instead of the common-mode loop. In the modulator the loop holds the integrator outputs near the middle, so the bench now holds them too. The
+resistor adds a pole and a zero more than two decades below the GBW. ``tests/test_ota_bench.py`` checks the phase
+margin and the GBW against a hand calculation on a stand-in amplifier, once with a DC gain of 100 and once with 10,
+whose loop gain rises through 0 dB before it falls.
 
-The supply current is 20 uA in the tail, 2 x 55 uA in the second stages, 10 uA in the common-mode pairs, 5 uA in the pbias branch and 10 uA in the bias diode, about 155 uA.
+Note that the bench opens the loop at the gates, so the pair's gate capacitance is missing from the virtual ground.
+With a replica of it on each virtual ground (0.18 pF), the first OTA's phase margin fell from 75.9 to 69.2 degrees at
+tt and from 69.7 to 62.1 at ff_cold (schematic of an earlier sizing with the same devices, run by hand). The sizing
+therefore holds the phase margin with the gates in place.
+
+Sizing
+------
+
+``simdeltaclock size`` sizes both OTAs from the gm/ID tables and writes them into ``design/modulator.toml``
+(``doc/sizing.rst`` describes the command). The choices that the tables do not make are in ``[modulator.ota1]`` and
+``[modulator.ota2]`` of ``design/spec.toml``: the GBW each OTA must reach in the loop at its slowest corner and its
+margin, the phase margins, the DC gain margin, the current of one mirror finger, and the gm/ID and length of each
+device group. For each OTA the tool
+
+1. draws every NMOS mirror from ibias as whole fingers of one width, the width at which one finger carries the unit
+   current at the mirror gm/ID, and does the same for each PMOS mirror,
+2. takes the fewest tail fingers, in two equal halves, and then the fewest sink fingers, for which the largest
+   square Miller capacitor that keeps the required GBW at the slowest corner also gives the phase margin, the
+   common-mode phase margin and the DC gain at every corner,
+3. raises the pair's gm/ID until the tail keeps its headroom at ss_cold and ss_hot with 25 mV to spare,
+4. sets the nulling resistor to ``nulling_factor`` / gm6 at tt, and
+5. trims the width of the fixed loads so that at tt the fixed and trim loads carry half the tail with the
+   common-mode feedback balanced.
+
+Mirrors are made of whole fingers because the threshold of the kit's lv NMOS depends on the finger width. At
+L = 2 um, VGS = VDS = 0.317 V and tt, one finger carries 1.04 uA/um at 4 um, 1.28 at 8 um, 1.61 at 16 um, 2.01 at
+32 um and 2.40 at 64 um (threshold 219 mV down to 148 mV), while 16 um in two or four fingers carries exactly what 8 or
+4 um in one does (ngspice, one device per width). A mirror with unequal finger widths would miss its ratio by tens of
+percent, and by different amounts at each temperature.
+
+The prediction reads gm, gds, the capacitances and the noise from the tables, finds the operating point of every
+device from its current, and solves the two stages, the nulling resistor and the real load at each frequency. Two
+effects that the quasi-static tables leave out are added. The pair's drain current lags its gate by a pole at about
+2.5 times its fT (an .ac of one device put it at 670 MHz for 15/2 um at 27.5 uA and 4.4 GHz for 4/0.5 um), and the
+second stage likewise. ``doc/proof.rst`` compares the predicted gm, GBW and noise with ngspice.
 
 Results
 -------
 
-The run ``signoff run signoff/modulator.toml`` simulated the ota bench on the netlist that Magic extracted from the layout (``doc/layout.rst``), with the sized load, and ``signoff sim signoff/modulator.toml ota --corner CORNER`` printed the current and the noise of the same runs:
+The run ``signoff run signoff/modulator.toml`` simulated both benches on the netlists that Magic extracted from the
+layouts (``doc/layout.rst``), and ``signoff sim signoff/modulator.toml ota1 --corner CORNER`` (and ``ota2``) printed
+the current and the noise of the same runs:
+
+First OTA (ota1):
 
 ========  ==========  ========  ================  ===========  =========  ==========  ==================
 Corner    DC gain dB  GBW MHz   Phase margin deg  CM PM deg    CM mV      Current uA  Noise nV/rtHz 100k
 ========  ==========  ========  ================  ===========  =========  ==========  ==================
-tt        47.4        74.4      80.4              76.9         1.8        156.5       24.9
-ss_hot    43.3        55.5      74.6              78.1         18.3       159.4       34.0
-ss_cold   47.8        89.5      87.2              79.5         3.3        152.6       20.9
-ff_hot    45.9        52.5      83.5              80.1         3.9        161.1       31.8
-ff_cold   50.8        110.2     75.2              70.6         -9.0       158.6       18.9
+tt        47.5        81.9      75.4              71.2         -0.4       172.1       26.5
+ss_hot    43.5        61.1      70.0              71.6         7.4        171.8       35.9
+ss_cold   47.9        98.6      81.7              74.2         0.7        167.0       22.3
+ff_hot    46.3        58.2      79.5              75.0         0.0        177.0       33.8
+ff_cold   50.9        120.0     69.0              64.4         -5.6       175.5       20.3
 ========  ==========  ========  ================  ===========  =========  ==========  ==================
 
-The noise is the differential input-referred density at 100 kHz, flicker included. Over the band, the rms density is 20.2 to 36.1 nV/rtHz, and the noise budget leaves the first OTA 44.7 to 56.9 nV/rtHz (``doc/sizing.rst``).
+Second OTA (ota2):
 
-The 15.7 kOhm coupling resistor lowered the DC gain by 7 to 9 dB and the GBW by 7 to 14 MHz against the first bench's 100 kOhm load, and every row still holds.
+========  ==========  ========  ================  ===========  =========  ==========  ==================
+Corner    DC gain dB  GBW MHz   Phase margin deg  CM PM deg    CM mV      Current uA  Noise nV/rtHz 100k
+========  ==========  ========  ================  ===========  =========  ==========  ==================
+tt        52.2        101.6     72.9              70.5         -2.2       122.1       44.7
+ss_hot    48.5        81.1      70.5              70.7         5.4        121.0       58.7
+ss_cold   51.9        110.6     77.9              72.6         -3.0       118.0       39.7
+ff_hot    52.0        75.9      77.1              73.3         0.5        125.9       53.0
+ff_cold   55.4        141.1     67.7              65.2         -7.1       124.2       34.8
+========  ==========  ========  ================  ===========  =========  ==========  ==================
 
-The same run simulated 30 mismatch seeds at tt. The phase margin stayed between 79.9 and 80.8 degrees, and the output common mode between -38.4 and +21.6 mV, so the row ``ota_cm_offset_mismatch`` (+-50 mV) is met. With the first bench's 100 kOhm load it spread from -83.3 to +33.5 mV and missed on one seed. The coupling resistors to vcm now pull the output common mode toward vcm. The specification holds this row at tt only. The runs of ``signoff sim`` above also drew 30 seeds at each other corner, and there the common mode reached -54.6 mV at ss_cold and -111.3 mV at ff_cold, which would cost output range on one side.
+Every row holds at every corner. Over 30 mismatch seeds at tt the output common mode stayed between -6.9 and
++7.5 mV for ota1 (3.4 mV rms) and between -24.6 and +5.8 mV for ota2 (6.2 mV rms), and the phase margin between
+75.1 and 76.0 and between 72.6 and 73.4 degrees. The first OTA's noise over the band is 21.9 to 38.4 nV/rtHz against
+the 44.8 to 56.9 nV/rtHz that the budget leaves it (``doc/sizing.rst``).
 
-The common mode follows the current balance of the first stage, because the trim devices correct it with only about 28 uS. The run ``signoff sim signoff/modulator.toml ota --schematic --samples 30 --corner tt`` on the first bench, with the currents of the bias devices printed, gave 35.6 mV per uA of CMFB diode current and showed that the pbias mirror xmnb (4/2 um) correlates most with the offset. The same run with xmnb made a twin of the bias diode (8/2 um, 10 uA) and xmpb doubled (20/4 um) reduced the spread only from 12.8 to 10.1 mV rms for 5.6 uA more, so that change was not taken. A run of ``signoff run signoff/modulator.toml`` with every NMOS mirror off ibias drawn at L = 4 um and twice its width (xmb 16/4, xmt 32/4, xmnb 8/4, xmta and xmtb 8/4, xm7a and xm7b 80/4 um) cut the schematic spread to 7.3 mV rms, but after extraction two of the 30 seeds still reached +54.8 and +56.1 mV, and the cell grew from 2463 to 5113 um2, so that change was not taken either. The correction of the trim devices grows only with their current, in weak inversion about I_trim / 0.18 V, so a larger trim share or a CMFB amplifier with voltage gain remains the way to cut the spread at the cold corners.
+The cells are 44.5 x 72.1 um (3211 um2) and 40.5 x 60.2 um (2445 um2). Each extracts to 40 and 42 transistors, one
+per finger and the two dummies of the input quad, against the about 26 each that review T5 asked for, because the
+mirrors cannot be drawn with fewer fingers (above). Both OTAs together draw 296 uA at tt and 303 uA at ff_hot, ibias
+pins included, against the 250 uA aimed at. The first OTA spends 100 uA in its second stages for its DC gain, because
+the coupling resistor of the second integrator (18.3 kOhm) loads it, and the second OTA spends 60 uA in its sinks for
+the phase margin at 140 MHz at ff_cold.
+
+Common-mode offset over mismatch
+--------------------------------
+
+The row ``cm_offset_mismatch`` took three attempts. Each was run with ``signoff run signoff/modulator.toml``.
+
+1. The hand-sized OTA with its first 100 kOhm load: -83.3 to +33.5 mV, one seed outside. Every NMOS mirror drawn at
+   L = 4 um and twice its width cut the schematic's spread from 12.8 to 7.3 mV rms, but after extraction two seeds
+   still reached +54.8 and +56.1 mV, and the cell doubled in area, so that change was not taken.
+2. The same OTA with the sized 15.7 kOhm coupling resistor, which pulls the outputs toward vcm: -38.4 to +21.6 mV at
+   tt, but -54.6 mV at ss_cold and -111.3 mV at ff_cold in runs of ``signoff sim`` at the other corners.
+3. The OTAs sized from the tables, with half of the first OTA's load on the trim devices. With the 10 MOhm bench and
+   before the fixed loads were trimmed, ota1 read -64.4 to -8.8 mV (two seeds outside) and an earlier sizing of the
+   second OTA read down to -296 mV, 29 of 30 seeds outside. The .op of the failing seeds showed one output near vss: the bench's DC gain of 220 to 900 had
+   turned a few mV of input offset into a differential output that the sense pairs could not follow. With the DC
+   feedback described above, both OTAs meet the row, -6.9 to +7.5 mV and -24.6 to +5.8 mV. The nominal offset fell
+   from -14 mV to within +-7.4 mV at every corner when the fixed loads were trimmed, because the pbias sink at its
+   higher VDS carries about a tenth more than the bias diode.
+
+The specification holds this row at tt only. The other corners were not run with mismatch in this release.

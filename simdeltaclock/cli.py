@@ -60,14 +60,17 @@ def main(argv=None):
     step.set_defaults(run=build)
 
     # headroom
-    step = commands.add_parser("headroom", help="tail and mirror headroom of the OTA at the slow corners")
+    step = commands.add_parser("headroom", help="tail and mirror headroom of both OTAs at the slow corners")
     step.add_argument("--corners", default="ss_cold,ss_hot")
+    step.add_argument("--cells", default="ota1,ota2")
     step.set_defaults(run=headroom)
 
     # cost
-    step = commands.add_parser("cost", help="seconds per 1000 cycles of the first integrator at 3 and 0.5 ns")
-    step.add_argument("--netlist", default="build/extracted/ota.spice")
+    step = commands.add_parser("cost", help="seconds per 1000 cycles of one integrator at 3 and 0.5 ns")
+    step.add_argument("--cell", choices=("ota1", "ota2"), default="ota1", help="the OTA and its integrator")
+    step.add_argument("--netlist", help="the OTA's netlist, build/extracted/CELL.spice by default")
     step.add_argument("--cycles", type=int, default=1000)
+    step.add_argument("--runs", type=int, default=3, help="runs of each, the least kept")
     step.set_defaults(run=cost)
 
     # loop

@@ -14,31 +14,37 @@ BW = 250e3
 LOOP = ct.realize(ntf.synthesize(2, 64), 0.5)
 
 
+def pair(value):
+    return list(value) if isinstance(value, (tuple, list)) else [value, value]
+
+
 def equations(rc_scale, dc_gain, gbw_hz):
-    """Right-hand side of the second-order loop in units of Ts, written out integrator by integrator."""
+    """Right-hand side of the second-order loop in units of Ts, written out integrator by integrator.
+
+    The state is x1, x2 (the outputs) and w1, w2 (ideal lossy integrators ahead of the output poles). An integrator
+    without a GBW integrates on its output directly and keeps its w at zero.
+    """
     b1, a1, a2 = LOOP.b[0] / rc_scale, LOOP.a[0] / rc_scale, LOOP.a[1] / rc_scale
     c1, height = LOOP.c[0] / rc_scale, LOOP.k0_weight / rc_scale
     loads = (b1 + a1, c1 + a2 + 2 * height)
-    leaks = [0.0, 0.0] if dc_gain is None else [load / dc_gain for load in loads]
+    leaks = [0.0 if gain is None else load / gain for load, gain in zip(loads, pair(dc_gain))]
+    unities = [None if gbw is None else 2 * math.pi * gbw / FS for gbw in pair(gbw_hz)]
 
     def inflow(x1, u, v, k):
         return b1 * u - a1 * v, c1 * x1 - a2 * v - k
 
-    if gbw_hz is None:
-        def derivative(t, x, u, v, k):
-            first, second = inflow(x[0], u(t), v, k)
-            return [first - leaks[0] * x[0], second - leaks[1] * x[1]]
-        return derivative, 2
-
-    # outputs x1, x2 behind the poles, ideal lossy integrators w1, w2 ahead of them
-    unity = 2 * math.pi * gbw_hz / FS
-    poles = [unity + load for load in loads]
-    gains = [unity / (unity + load) for load in loads]
-
     def derivative(t, state, u, v, k):
-        x1, x2, w1, w2 = state
-        first, second = inflow(x1, u(t), v, k)
-        return [poles[0] * (gains[0] * w1 - x1), poles[1] * (gains[1] * w2 - x2), first - leaks[0] * w1, second - leaks[1] * w2]
+        outputs, inner = state[:2], state[2:]
+        slopes = inflow(outputs[0], u(t), v, k)
+        result = [0.0] * 4
+        for index, unity in enumerate(unities):
+            if unity is None:
+                result[index] = slopes[index] - leaks[index] * outputs[index]
+            else:
+                pole = unity + loads[index]
+                result[index] = pole * (unity / pole * inner[index] - outputs[index])
+                result[2 + index] = slopes[index] - leaks[index] * inner[index]
+        return result
     return derivative, 4
 
 
@@ -74,6 +80,8 @@ def replay(run, level_dbfs, frequency, phase, rc_scale=1.0, dc_gain=None, gbw_hz
     {"rc_scale": 0.81},
     {"rc_scale": 1.21},
     {"dc_gain": 100.0, "gbw_hz": 48e6},
+    {"dc_gain": (None, 100.0), "gbw_hz": (None, 48e6)},
+    {"dc_gain": (300.0, 100.0), "gbw_hz": (96e6, 48e6), "rc_scale": 0.81},
     {"jitter_s": 200e-12, "seed": 3},
 ])
 def test_edge_states_match_numerical_integration(options):
@@ -174,8 +182,56 @@ def test_finite_gain_and_gbw_cost_sqnr():
     ({"jitter_s": -1e-12}, "jitter_s"),
     ({"jitter_s": 20e-9}, "across a clock edge"),
     ({"settle": -1}, "settle"),
+    ({"gbw_hz": (48e6,)}, "gbw_hz"),
+    ({"dc_gain": (100.0, 100.0, 100.0)}, "dc_gain"),
+    ({"gbw_hz": (None, math.nan)}, "gbw_hz"),
+    ({"dc_gain": (100.0, math.inf)}, "dc_gain"),
+    ({"gbw_hz": math.inf}, "gbw_hz"),
+    ({"dc_gain": (0.0, 100.0)}, "dc_gain"),
+    ({"gbw_hz": (48e6, -1e6)}, "gbw_hz"),
+    ({"dc_gain": (True, 100.0)}, "dc_gain"),
+    ({"gbw_hz": True}, "gbw_hz"),
+    ({"gbw_hz": ("48e6", None)}, "gbw_hz"),
 ])
 def test_bad_options_fail(options, message):
     print(f"options {options}", flush=True)
     with pytest.raises(ValueError, match=message):
         behave.tone(LOOP, FS, 256, -6.0, 3, **options)
+
+
+def test_ramp_refuses_a_short_gbw_list():
+    print("ramp with one GBW for two integrators", flush=True)
+    with pytest.raises(ValueError, match="one entry per integrator"):
+        behave.ramp(LOOP, FS, 256, gbw_hz=[48e6])
+
+
+def test_scalar_gain_and_gbw_keep_the_block_model():
+    # The model before per-integrator values was one block matrix for both integrators, rebuilt here.
+    print("scalar DC gain and GBW against the block model and against equal pairs", flush=True)
+    loop = behave.scaled(LOOP, 0.81)
+    coupling = np.array([[0.0, 0.0], [loop.c[0], 0.0]])
+    load = np.abs(coupling).sum(axis=1) + np.abs(loop.b[:-1]) + np.abs(loop.a)
+    load[-1] += 2 * abs(loop.k0_weight)
+    leak = load / 300.0
+    unity = 2 * math.pi * 48e6 / FS
+    pole, gain = unity + load, unity / (unity + load)
+    block = np.block([[-np.diag(pole), np.diag(pole * gain)], [coupling, -np.diag(leak)]])
+    model = behave.model(LOOP, FS, 0.81, 300.0, 48e6)
+    assert np.array_equal(model.system, block)
+    assert np.array_equal(model.dac, np.append(np.zeros(2), -loop.a))
+    assert np.array_equal(model.signal, np.append(np.zeros(2), loop.b[:-1]))
+
+    # equal pairs give the same bits and states
+    scalar = behave.tone(LOOP, FS, 2048, -6.0, 5, rc_scale=0.81, dc_gain=300.0, gbw_hz=48e6)
+    pairs = behave.tone(LOOP, FS, 2048, -6.0, 5, rc_scale=0.81, dc_gain=[300.0, 300.0], gbw_hz=(48e6, 48e6))
+    assert np.array_equal(scalar.bits, pairs.bits) and np.array_equal(scalar.states, pairs.states)
+
+
+def test_swapped_entries_give_another_loop():
+    print("GBW and DC gain on the second integrator only, then on the first only, 300 cycles", flush=True)
+    second = behave.tone(LOOP, FS, 300, -3.0, 2, settle=0, dc_gain=(None, 100.0), gbw_hz=(None, 48e6))
+    first = behave.tone(LOOP, FS, 300, -3.0, 2, settle=0, dc_gain=(100.0, None), gbw_hz=(48e6, None))
+    difference = np.abs(second.states - first.states).max()
+    print(f"  largest state difference {difference:.3f}, {np.count_nonzero(second.bits != first.bits)} bits differ", flush=True)
+    assert difference > 1e-2 and not np.array_equal(second.bits, first.bits)
+    assert behave.model(LOOP, FS, gbw_hz=(None, 48e6)).system.shape == (3, 3)

@@ -68,15 +68,16 @@ def test_garbled_value_fails():
 
 
 def test_real_check_at_slow_corners(capsys):
-    print("run the OTA bench .op at ss_cold and ss_hot", flush=True)
-    code = headroom.main(argparse.Namespace(corners="ss_cold,ss_hot"))
+    print("run both OTA benches' .op at ss_cold and ss_hot", flush=True)
+    code = headroom.main(argparse.Namespace(corners="ss_cold,ss_hot", cells="ota1,ota2"))
     lines = capsys.readouterr().out.splitlines()
     for line in lines:
         print(line, flush=True)
 
     # check the table is whole and sane
-    rows = [line.split() for line in lines if line.startswith(("ss_cold ", "ss_hot "))]
-    assert len(rows) == 2 * len(headroom.DEVICES)
+    rows = [line.split() for line in lines if line.startswith(("ota1 ", "ota2 "))]
+    assert len(rows) == 4 * len(headroom.DEVICES)
+    rows = [[f"{cell} {corner}", *rest] for cell, corner, *rest in rows]
     for corner, device, vds, vdsat, margin, *_ in rows:
         assert 0 < float(vdsat) < 1.08 and 0 < float(vds) < 1.08, (corner, device)
         assert math.isclose(float(margin), 1e3 * (float(vds) - float(vdsat)), abs_tol=1.0)
@@ -85,7 +86,7 @@ def test_real_check_at_slow_corners(capsys):
     assert lines[-1] == "headroom PASS" if code == 0 else lines[-1].startswith("headroom FAIL: ")
 
     # compare the tail's VDSsat with a hand estimate of 3 to 8 UT near weak inversion
-    for corner, kelvin in (("ss_cold", 233.15), ("ss_hot", 398.15)):
+    for corner, kelvin in (("ota1 ss_cold", 233.15), ("ota1 ss_hot", 398.15), ("ota2 ss_cold", 233.15), ("ota2 ss_hot", 398.15)):
         thermal = 8.617e-5 * kelvin
         vdsat = next(float(row[3]) for row in rows if row[0] == corner and row[1] == "xmt")
         print(f"  xmt at {corner}: VDSsat {vdsat:.3f} V = {vdsat / thermal:.1f} UT", flush=True)

@@ -29,13 +29,13 @@ def built(tmp_path_factory):
 
 def test_ota_gds_has_extblock_labels_and_rings(built):
     root, paths = built
-    gds = root / "build" / "gds" / "ota.gds"
+    gds = root / "build" / "gds" / "ota1.gds"
     print(f"  wrote {[str(path.relative_to(root)) for path in paths]}", flush=True)
     assert gds in paths and gds.is_file() and gds.stat().st_size > 0
-    assert (root / "build" / "layout" / "ota.tcl").is_file()
+    assert (root / "build" / "layout" / "ota1.tcl").is_file()
 
     print("read the GDS back with KLayout", flush=True)
-    found = layout.facts(gds, "ota", root)
+    found = layout.facts(gds, "ota1", root, "ota")
     resistors = found["resistors"]
     print(f"  {len(resistors)} rppd bodies: {resistors}", flush=True)
     assert len(resistors) == 2
@@ -80,7 +80,7 @@ def test_floorplan_must_place_every_device():
     print("a floorplan that leaves xm7b out", flush=True)
     plan = read_toml(ROOT / "layout" / "ota.toml")
     plan["row"][0]["groups"] = [["xm7a"]]
-    elements, ports = schematic.read(netlist.render("cells", "ota"), "ota")
+    elements, ports = schematic.read(netlist.render("cells", "ota1"), "ota1")
     with pytest.raises(layout.LayoutError) as error:
         floorplan.Floorplan(plan, elements, ports)
     print(f"  raised: {error.value}", flush=True)

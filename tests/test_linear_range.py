@@ -92,7 +92,7 @@ def test_real_ota_at_tt(tmp_path):
     print("sweep the OTA open loop at tt", flush=True)
     found = linear_range.measure(["tt"], folder=tmp_path)["tt"]
     print(f"  {found}", flush=True)
-    bench = tmp_path / "bench" / "benches" / "ota_dc.sp"
+    bench = tmp_path / "bench" / "benches" / "ota1_dc.sp"
     rnext = load_design()["integrator1"]["rnext_ohm"]
     assert f"rnp outp vcm {rnext}\n" in bench.read_text()
 
@@ -120,7 +120,7 @@ def test_real_ota_at_tt(tmp_path):
     assert 0.5 * estimate <= found.range_v <= estimate
 
     # compare the gain with the ota bench's .ac gain at 100 Hz
-    ota = linear_range.bench("ota", tmp_path / "ac")
+    ota = linear_range.bench("ota1", tmp_path / "ac")
     ac = spice.run(ota, tmp_path / "ac" / "tt", spice.corner_header("tt"), expect=["dc_gain_db"])
     gain_db = 20 * math.log10(found.gain)
     print(f"  gain {gain_db:.2f} dB from .dc, {ac.figures['dc_gain_db']:.2f} dB from .ac", flush=True)

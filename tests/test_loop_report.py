@@ -164,10 +164,11 @@ def test_design_command_writes_the_plots(tmp_path, capsys):
     for index in (1, 2):
         deciding = next(line for line in section.splitlines() if line.strip().startswith(f"integrator {index}: scale"))
         corner = deciding.split()[-1]
-        share = float(next(row for row in rows if row[0] == corner)[2 + 2 * index])
+        # each integrator has its range, swing and share columns after the corner and its RC
+        share = float(next(row for row in rows if row[0] == corner)[1 + 3 * index])
         print(f"  integrator {index}: set by {corner} at {share} %", flush=True)
         assert share == pytest.approx(70.0, abs=0.05)
-        assert all(float(row[2 + 2 * index]) <= 70.05 for row in rows)
+        assert all(float(row[1 + 3 * index]) <= 70.05 for row in rows)
     assert "RC values of the scaled loop" in section
 
 

@@ -16,7 +16,7 @@ xc1 a b cap_cmim w=5u l=5u
 
 def test_rendered_ota_holds_only_kit_devices():
     print("render the OTA and count its devices", flush=True)
-    count = netlist.check_devices(netlist.render("cells", "ota"))
+    count = netlist.check_devices(netlist.render("cells", "ota1"))
     print(f"  {count} devices", flush=True)
     assert count >= 20
 

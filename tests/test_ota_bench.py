@@ -19,23 +19,48 @@ SECOND_HZ = 1 / (2 * math.pi * 1e3 * 1.061e-12)
 MODE_HZ = 1 / (2 * math.pi * 1e3 * 15.915e-12)
 
 
-def loop_gain(frequency, integrator):
-    """Loop gain of the stand-in in the bench's integrator, with the 10 MOhm resistors across C1."""
+def loop_gain(frequency, integrator, gain=GAIN):
+    """Loop gain of the stand-in in the bench's integrator, with the resistors across C1."""
     s = 2j * math.pi * frequency
-    amplifier = GAIN / ((1 + s / (2 * math.pi * FIRST_HZ)) * (1 + s / (2 * math.pi * SECOND_HZ)))
-    feedback = s * integrator["c1_pf"] * 1e-12 + 1 / 10e6
+    amplifier = gain / ((1 + s / (2 * math.pi * FIRST_HZ)) * (1 + s / (2 * math.pi * SECOND_HZ)))
+    vground = 1 / (1 / integrator["rin_ohm"] + 1 / integrator["rdac_ohm"])
+    feedback = s * integrator["c1_pf"] * 1e-12 + 1 / round(netlist.DC_FEEDBACK * vground)
     return amplifier * feedback / (feedback + 1 / integrator["rin_ohm"] + 1 / integrator["rdac_ohm"])
+
+
+def run_stand_in(folder, gain=GAIN):
+    """The ota1 bench on the stand-in amplifier with its first stage set for the given DC gain."""
+    (folder / "netlist").mkdir()
+    (folder / "benches").mkdir()
+    text = STAND_IN.read_text().replace("gfirst vss first inp inn 1m", f"gfirst vss first inp inn {gain / 100:g}m")
+    assert f"{gain / 100:g}m" in text
+    (folder / "netlist" / "ota1.spice").write_text(text)
+    (folder / "benches" / "ota1.sp").write_text(netlist.render("benches", "ota1"))
+    print(f"run the ota bench on the stand-in amplifier with a gain of {gain:g} at tt", flush=True)
+    return spice.run(folder / "benches" / "ota1.sp", folder / "run", spice.corner_header("tt")).figures
 
 
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("ota_bench")
-    (folder / "netlist").mkdir()
-    (folder / "benches").mkdir()
-    shutil.copy(STAND_IN, folder / "netlist" / "ota.spice")
-    (folder / "benches" / "ota.sp").write_text(netlist.render("benches", "ota"))
-    print("run the ota bench on the stand-in amplifier at tt", flush=True)
-    return spice.run(folder / "benches" / "ota.sp", folder / "run", spice.corner_header("tt")).figures
+    return run_stand_in(tmp_path_factory.mktemp("ota_bench"))
+
+
+def test_phase_margin_after_a_rising_crossing(tmp_path):
+    # With a DC gain of 10 the loop gain starts below 0 dB, rises through it and falls through it near the
+    # GBW, and the margin must be read at the last crossing.
+    gain = 10.0
+    found = run_stand_in(tmp_path, gain)
+    integrator = load_design()["integrator1"]
+    frequency = np.logspace(1, 10, 400001)
+    magnitude = np.abs(loop_gain(frequency, integrator, gain))
+    rising = frequency[np.flatnonzero((magnitude[:-1] < 1) & (magnitude[1:] >= 1))]
+    falling = frequency[np.flatnonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))]
+    assert len(rising) == 1 and len(falling) == 1 and rising[0] < falling[0]
+    margin = 180 + np.degrees(np.angle(loop_gain(falling[0], integrator, gain)))
+    print(f"  crossings at {rising[0]:.4g} Hz (rising) and {falling[0]:.4g} Hz (falling)", flush=True)
+    print(f"  phase margin {found['phase_margin_deg']:.3f} deg, by hand {margin:.3f} deg", flush=True)
+    assert found["crossing_hz"] == pytest.approx(falling[0], rel=1e-3)
+    assert found["phase_margin_deg"] == pytest.approx(margin, abs=0.2)
 
 
 def test_phase_margin_at_the_last_crossing(figures):
@@ -43,14 +68,15 @@ def test_phase_margin_at_the_last_crossing(figures):
     frequency = np.logspace(1, 10, 400001)
     magnitude = np.abs(loop_gain(frequency, integrator))
 
-    # the loop gain rises through 0 dB at low frequency, then falls through it near the GBW
+    # The DC loop gain is the stand-in's 100 over the divider of the resistor across C1, about 2.4, so the
+    # loop gain falls through 0 dB once, near the GBW.
     rising = frequency[np.flatnonzero((magnitude[:-1] < 1) & (magnitude[1:] >= 1))]
     falling = frequency[np.flatnonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))]
-    assert len(rising) == 1 and len(falling) == 1 and rising[0] < 1e5
-    margin = 180 + np.degrees(np.angle(loop_gain(falling[0], integrator)))
-    print(f"  crossings at {rising[0]:.4g} Hz (rising) and {falling[0]:.4g} Hz (falling)", flush=True)
+    assert len(rising) == 0 and len(falling) == 1 and falling[0] > 1e6
+    margin = 180 + np.degrees(np.angle(loop_gain(falling[-1], integrator)))
+    print(f"  DC loop gain {magnitude[0]:.3f}, crossing at {falling[0]:.4g} Hz (falling)", flush=True)
     print(f"  phase margin {figures['phase_margin_deg']:.3f} deg, by hand {margin:.3f} deg", flush=True)
-    assert figures["crossing_hz"] == pytest.approx(falling[0], rel=1e-3)
+    assert figures["crossing_hz"] == pytest.approx(falling[-1], rel=1e-3)
     assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.2)
 
 

@@ -4,9 +4,9 @@ import tomllib
 
 import pytest
 
-from simdeltaclock import cli
+from simdeltaclock import cli, netlist
 from simdeltaclock.config import ROOT, SpecError, load_spec
-from simdeltaclock.sizing import size
+from simdeltaclock.sizing import ota, size
 
 DESIGN = ROOT / "design" / "modulator.toml"
 
@@ -25,11 +25,16 @@ def test_committed_design_is_what_the_command_writes(tmp_path, capsys):
     assert written == committed, "design/modulator.toml differs from what simdeltaclock size writes"
 
 
-def test_ota_tables_are_carried_over():
+@pytest.mark.parametrize("cell", ["ota1", "ota2"])
+def test_transistor_count_is_the_netlists(cell):
     design = tomllib.loads(DESIGN.read_text())
-    print(f"[ota] holds {len(design['ota'])} entries", flush=True)
-    text = size.toml_tables({"ota": design["ota"]})
-    assert tomllib.loads(text)["ota"] == design["ota"]
+    fingers = 0
+    for line in netlist.render("cells", cell).splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("xm") and words[-1].startswith("ng="):
+            fingers += int(words[-1][3:])
+    print(f"{cell}: {fingers} fingers in the netlist, {ota.transistors(design[cell])} counted with the dummies", flush=True)
+    assert ota.transistors(design[cell]) == fingers + ota.DUMMIES
 
 
 def test_toml_writer_round_trip():

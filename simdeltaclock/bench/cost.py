@@ -14,11 +14,11 @@ def transistors(path):
     return len(TRANSISTOR.findall(Path(path).read_text()))
 
 
-def measure(cell_netlist, steps_ns=(3.0, 0.5), cycles=1000, corner="tt", root=ROOT):
-    """Seconds per 1000 clock cycles of the first integrator at each maximum step."""
+def measure(cell_netlist, steps_ns=(3.0, 0.5), cycles=1000, corner="tt", root=ROOT, index=1):
+    """Seconds per 1000 clock cycles of integrator index at each maximum step."""
     cell_netlist = Path(cell_netlist).resolve()
     if not cell_netlist.is_file():
-        raise FileNotFoundError(f"{cell_netlist} not found; run 'signoff extract signoff/modulator.toml ota' first")
+        raise FileNotFoundError(f"{cell_netlist} not found; run 'signoff extract signoff/modulator.toml ota{index}' first")
     spec = load_spec(Path(root) / "design" / "spec.toml")
     design = load_design(path=Path(root) / "design" / "modulator.toml")
     header = spice.corner_header(corner)
@@ -26,11 +26,11 @@ def measure(cell_netlist, steps_ns=(3.0, 0.5), cycles=1000, corner="tt", root=RO
     results = []
     for step in steps_ns:
         # render and run one deck for this step
-        folder = Path(root) / "build" / "runs" / f"cost_{step:g}ns"
+        folder = Path(root) / "build" / "runs" / f"cost_ota{index}_{step:g}ns"
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "ota_tran.sp"
         template = netlist.environment(root).get_template("benches/ota_tran.sp.j2")
-        deck.write_text(template.render(**netlist.context(spec, design), netlist=cell_netlist, step_ns=step, cycles=cycles))
+        deck.write_text(template.render(**netlist.context(spec, design, index), netlist=cell_netlist, step_ns=step, cycles=cycles))
         print(f"cost: {cycles} cycles at a {step:g} ns step, {count} transistors", flush=True)
         start = time.perf_counter()
         result = spice.run(deck, folder / "run", header=header, expect=("swing_mv",))
@@ -41,9 +41,37 @@ def measure(cell_netlist, steps_ns=(3.0, 0.5), cycles=1000, corner="tt", root=RO
     return results
 
 
+def reference(cycles=1000, root=ROOT):
+    """Seconds of the ideal ngspice model of the loop for cycles clock periods at its 3 ns step, a tone at -6 dBFS."""
+    from simdeltaclock.loop import ct, ideal, ntf
+
+    loop = ct.realize(ntf.synthesize(2, 64), 0.5)
+    folder = Path(root) / "build" / "runs" / "cost_reference"
+    start = time.perf_counter()
+    ideal.tone(loop, 32e6, cycles, -6.0, 3, settle=0, folder=folder)
+    seconds = time.perf_counter() - start
+    print(f"cost: ideal model, {cycles} cycles, {seconds:.2f} s", flush=True)
+    return seconds
+
+
 def main(args):
-    results = measure(args.netlist, cycles=args.cycles)
-    print("step ns  transistors  s per 1000 cycles")
-    for row in results:
-        print(f"{row['step_ns']:7g}  {row['transistors']:11d}  {row['seconds_per_1000']:17.1f}")
+    index = int(args.cell[-1])
+    path = args.netlist or f"build/extracted/{args.cell}.spice"
+    if args.runs < 1:
+        raise ValueError(f"--runs {args.runs} must be 1 or more")
+
+    # take the least of the runs, each with the ideal model run beside it
+    least, least_reference = {}, None
+    for run in range(1, args.runs + 1):
+        print(f"cost: run {run} of {args.runs}", flush=True)
+        for row in measure(path, cycles=args.cycles, index=index):
+            key = row["step_ns"]
+            if key not in least or row["seconds_per_1000"] < least[key]["seconds_per_1000"]:
+                least[key] = row
+        seconds = reference(args.cycles) * 1000 / args.cycles
+        least_reference = seconds if least_reference is None else min(least_reference, seconds)
+    print(f"least of {args.runs} runs; the ideal model took {least_reference:.2f} s per 1000 cycles")
+    print("step ns  transistors  s per 1000 cycles  ratio to the ideal model")
+    for row in least.values():
+        print(f"{row['step_ns']:7g}  {row['transistors']:11d}  {row['seconds_per_1000']:17.1f}  {row['seconds_per_1000'] / least_reference:24.1f}")
     return 0

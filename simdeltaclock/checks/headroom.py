@@ -6,7 +6,7 @@ from typing import NamedTuple
 from simdeltaclock import netlist, spice
 from simdeltaclock.config import ROOT, SpecError, load_spec, need
 
-BENCH = ROOT / "build" / "benches" / "ota.sp"
+BENCHES = ROOT / "build" / "benches"
 RUNS = ROOT / "build" / "runs" / "headroom"
 
 # The diodes xmb, xmpb, xmd1 and xmd2 are saturated by construction. They are listed so that
@@ -109,28 +109,29 @@ def operating_points(figures, devices=DEVICES):
     return points
 
 
-def simulate(corners, spec):
-    """Operating points of the OTA bench at each corner."""
+def simulate(corners, spec, cells=("ota1", "ota2")):
+    """Operating points of each OTA's bench at each corner, keyed "CELL CORNER"."""
     models = {"nmos": spec["devices"]["nmos"], "pmos": spec["devices"]["pmos"]}
     block, _ = control(models)
     points = {}
-    for corner in corners:
-        print(f"headroom: .op at {corner}", flush=True)
-        header = spice.corner_header(corner)
-        result = spice.run(BENCH, RUNS / corner, header, control=block)
-        points[corner] = operating_points(result.figures)
+    for cell in cells:
+        for corner in corners:
+            print(f"headroom: .op of {cell} at {corner}", flush=True)
+            header = spice.corner_header(corner)
+            result = spice.run(BENCHES / f"{cell}.sp", RUNS / cell / corner, header, control=block)
+            points[f"{cell} {corner}"] = operating_points(result.figures)
     return points
 
 
 def table(verdict):
-    lines = [f"{'corner':<10} {'device':<6} {'vds':>8} {'vdsat':>8} {'margin mV':>10}  role"]
+    lines = [f"{'corner':<15} {'device':<6} {'vds':>8} {'vdsat':>8} {'margin mV':>10}  role"]
     roles = {device: role for device, _, role in DEVICES}
     for row in verdict.rows:
         if row.problem:
-            lines.append(f"{row.corner:<10} {row.device:<6} {row.problem}")
+            lines.append(f"{row.corner:<15} {row.device:<6} {row.problem}")
             continue
         lines.append(
-            f"{row.corner:<10} {row.device:<6} {row.vds:8.3f} {row.vdsat:8.3f} {row.margin_mv:10.1f}  "
+            f"{row.corner:<15} {row.device:<6} {row.vds:8.3f} {row.vdsat:8.3f} {row.margin_mv:10.1f}  "
             f"{roles.get(row.device, '')}"
         )
     return "\n".join(lines)
@@ -153,11 +154,12 @@ def main(args):
     if minimum_mv is None:
         raise SpecError("spec [modulator.ota]: field 'headroom_min_mv' is not a number")
     corners = [name.strip() for name in args.corners.split(",") if name.strip()]
+    cells = [name.strip() for name in args.cells.split(",") if name.strip()]
 
     # render the bench and run it
     netlist.build(ROOT)
     try:
-        points = simulate(corners, spec)
+        points = simulate(corners, spec, cells)
     except spice.SimulationError as error:
         print(f"headroom FAIL: {error}", flush=True)
         return 1

@@ -12,7 +12,8 @@ from simdeltaclock.config import load_spec, read_toml
 from simdeltaclock.layout import devices, floorplan, magic, schematic
 from simdeltaclock.layout.magic import LayoutError
 
-CELLS = ("ota",)
+# each cell and the floorplan it is drawn from
+CELLS = {"ota1": "ota", "ota2": "ota"}
 
 __all__ = ["CELLS", "LayoutError", "build", "build_cell"]
 
@@ -44,10 +45,10 @@ def klayout_step(source, target, top, folder):
     return done.stdout
 
 
-def facts(gds, cell, root):
-    """What the GDS holds: EXTBlock over each rppd, the labels, and the rings of layout/rings.toml for the cell."""
+def facts(gds, cell, root, plan=None):
+    """What the GDS holds: EXTBlock over each rppd, the labels, and the rings of layout/rings.toml for the cell's plan."""
     rings = read_toml(Path(root) / "layout" / "rings.toml").get("ring", [])
-    rings = [ring for ring in rings if ring["cell"] == cell]
+    rings = [ring for ring in rings if ring["cell"] == (plan or cell)]
     script = Path(__file__).with_name("gdsfacts.py")
     argv = [klayout_python(), str(script), str(gds), cell, json.dumps(rings)]
     done = subprocess.run(argv, stdin=subprocess.DEVNULL,
@@ -73,7 +74,8 @@ def build_cell(root, name, design=None, quiet=False):
     """Draw one cell: build/layout/NAME.tcl, Magic's GDS in build/layout/NAME/, then build/gds/NAME.gds."""
     root = Path(root)
     design = design or read_toml(root / "design" / "modulator.toml")
-    plan = read_toml(root / "layout" / f"{name}.toml")
+    plan_name = CELLS.get(name, name)
+    plan = read_toml(root / "layout" / f"{plan_name}.toml") | {"cell": name}
     layout = root / "build" / "layout"
     say = (lambda text: None) if quiet else (lambda text: print(f"  layout {name}: {text}", flush=True))
 
@@ -101,7 +103,7 @@ def build_cell(root, name, design=None, quiet=False):
     gds.parent.mkdir(parents=True, exist_ok=True)
     say("KLayout adds EXTBlock")
     klayout_step(drawn.resolve(), gds.resolve(), name, run)
-    found = facts(gds.resolve(), name, root)
+    found = facts(gds.resolve(), name, root, plan_name)
     wrong = problems(found, ports)
     if wrong:
         raise LayoutError(f"{gds}: " + "; ".join(wrong))

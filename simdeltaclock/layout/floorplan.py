@@ -82,7 +82,12 @@ def schematic_devices(elements, plan):
             kind = "nmos" if "nmos" in element.model else "pmos"
             if b != ("vss" if kind == "nmos" else "vdd"):
                 raise LayoutError(f"{name}: its body is on {b}; the floorplan ties NMOS bodies to vss, PMOS to vdd")
-            counts = fingers.get(name, [element.values.get("ng", 1)])
+            ng = element.values.get("ng", 1)
+            counts = fingers.get(name, [ng])
+            if counts == "halves":
+                if ng % 2:
+                    raise LayoutError(f"{name}: {ng} fingers cannot be drawn in two equal halves")
+                counts = [ng // 2, ng // 2]
             width = finger_width(element.values["w"], sum(counts), name)
             for n, count in enumerate(counts, 1):
                 key = name if len(counts) == 1 else f"{name}.{n}"

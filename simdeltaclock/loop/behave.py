@@ -46,39 +46,83 @@ def scaled(ct, rc_scale=1.0):
     )
 
 
+def per_integrator(value, order, name):
+    """One entry per integrator from None, one positive number or a sequence of order entries, each None or a number."""
+    entries = list(value) if isinstance(value, (list, tuple, np.ndarray)) else [value] * order
+    if len(entries) != order:
+        raise ValueError(f"{name} = {value!r} must hold one entry per integrator, {order} in all")
+    for entry in entries:
+        if entry is None:
+            continue
+        if isinstance(entry, (bool, np.bool_)) or not isinstance(entry, (int, float, np.integer, np.floating)):
+            raise ValueError(f"{name} = {value!r} must be numbers above 0, or None for an ideal integrator")
+        if not (math.isfinite(entry) and entry > 0):
+            raise ValueError(f"{name} = {value!r} must be finite and above 0, or None for an ideal integrator")
+    return [None if entry is None else float(entry) for entry in entries]
+
+
+def loads(loop):
+    """Sum of the path coefficients into each integrator, both k0 resistors included."""
+    coupling = structure(loop.c, loop.g)
+    load = np.abs(coupling).sum(axis=1) + np.abs(loop.b[:-1]) + np.abs(loop.a)
+    load[-1] += 2 * abs(loop.k0_weight)
+    return load
+
+
+def entry_rows(order, gbw_hz):
+    """Row of the state equations that takes the inputs of each integrator.
+
+    An integrator with a finite GBW gets a second state ahead of its output pole, placed after the order outputs, and
+    its inputs go there. An ideal one takes them on its output row.
+    """
+    rows, extra = [], order
+    for index, unity in enumerate(per_integrator(gbw_hz, order, "gbw_hz")):
+        if unity is None:
+            rows.append(index)
+        else:
+            rows.append(extra)
+            extra += 1
+    return rows
+
+
 def model(ct, fs_hz, rc_scale=1.0, dc_gain=None, gbw_hz=None):
     """State equations of the loop in units of Ts, for a unit DAC level and a unit k0 level.
 
     Each integrator follows eq. III.13 (leak 1 / A0) and eq. III.14 (gain GBW / (GBW + 1/RC) and a pole at GBW + 1/RC)
     of Wideband Analog-to-Digital Converter Design for Power Amplifiers Linearization, section III.2.1. Its 1/RC is taken
-    as the sum of the coefficients of every path into it, because every resistor loads the virtual ground.
+    as the sum of the coefficients of every path into it, because every resistor loads the virtual ground. dc_gain and
+    gbw_hz take None, one value for every integrator or one entry per integrator. The first order states are always the
+    integrator outputs.
     """
     loop = scaled(ct, rc_scale)
     order = loop.order
     a, b, g = loop.a, loop.b[:-1], loop.g
     height = loop.k0_weight
     coupling = structure(loop.c, g)
+    gains = per_integrator(dc_gain, order, "dc_gain")
+    unities = per_integrator(gbw_hz, order, "gbw_hz")
 
-    # sum the path coefficients into each integrator, both k0 resistors included
-    load = np.abs(coupling).sum(axis=1) + np.abs(b) + np.abs(a)
-    load[-1] += 2 * abs(height)
-    leak = np.zeros(order) if dc_gain is None else load / float(dc_gain)
+    # leak of each integrator from its load
+    load = loads(loop)
+    leak = np.array([0.0 if gain is None else load[index] / gain for index, gain in enumerate(gains)])
     direct = np.zeros(order)
     direct[-1] = -1.0
 
-    if gbw_hz is None:
-        system = coupling - np.diag(leak)
-        return Model(system, b, -a, direct, height, order, float(loop.c[-1]), float(loop.b[-1]))
-
-    # add an ideal lossy integrator ahead of each output pole
-    unity = 2 * math.pi * float(gbw_hz) / float(fs_hz)
-    pole = unity + load
-    gain = unity / (unity + load)
-    system = np.block([[-np.diag(pole), np.diag(pole * gain)], [coupling, -np.diag(leak)]])
-    zeros = np.zeros(order)
-    return Model(
-        system, np.append(zeros, b), np.append(zeros, -a), np.append(zeros, direct), height, order, float(loop.c[-1]), float(loop.b[-1])
-    )
+    # outputs first, then an ideal lossy integrator ahead of each finite output pole
+    rows = entry_rows(order, gbw_hz)
+    size = order + sum(unity is not None for unity in unities)
+    system = np.zeros((size, size))
+    signal, dac, direct_column = np.zeros(size), np.zeros(size), np.zeros(size)
+    for index, row in enumerate(rows):
+        system[row, :order] = coupling[index]
+        system[row, row] -= leak[index]
+        if row != index:
+            unity = 2 * math.pi * unities[index] / float(fs_hz)
+            pole = unity + load[index]
+            system[index, index] = -pole
+            system[index, row] = pole * (unity / (unity + load[index]))
+        signal[row], dac[row], direct_column[row] = b[index], -a[index], direct[index]
+    return Model(system, signal, dac, direct_column, height, order, float(loop.c[-1]), float(loop.b[-1]))
 
 
 def augmented(loop, omega):
@@ -205,16 +249,15 @@ def peaks(matrix, eld, loop, states, bits, tone, first):
     return largest
 
 
-def checked(cycles, settle, rc_scale, dc_gain, gbw_hz, jitter_s):
+def checked(cycles, settle, rc_scale, dc_gain, gbw_hz, jitter_s, order):
     if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
         raise ValueError(f"cycles = {cycles!r} must be a positive integer")
     if isinstance(settle, bool) or not isinstance(settle, (int, np.integer)) or settle < 0:
         raise ValueError(f"settle = {settle!r} must be a non-negative integer")
     if not rc_scale > 0:
         raise ValueError(f"rc_scale = {rc_scale!r} must be above 0")
-    for name, value in (("dc_gain", dc_gain), ("gbw_hz", gbw_hz)):
-        if value is not None and not value > 0:
-            raise ValueError(f"{name} = {value!r} must be above 0, or None for an ideal integrator")
+    per_integrator(dc_gain, order, "dc_gain")
+    per_integrator(gbw_hz, order, "gbw_hz")
     if not jitter_s >= 0:
         raise ValueError(f"jitter_s = {jitter_s!r} must be 0 or more")
 
@@ -232,9 +275,9 @@ def tone(ct, fs_hz, cycles, level_dbfs, tone_bin, *, settle=512, phase=0.0, rc_s
 
     The phase is the tone's at t = 0, the start of the settling cycles. The sine is integrated exactly, because its
     generator is part of the state equations. jitter_s moves each DAC edge by a Gaussian offset drawn with seed,
-    dc_gain is in V/V and gbw_hz in Hz, and None leaves the integrator ideal.
+    dc_gain is in V/V and gbw_hz in Hz, each one value or one entry per integrator, and None leaves an integrator ideal.
     """
-    checked(cycles, settle, rc_scale, dc_gain, gbw_hz, jitter_s)
+    checked(cycles, settle, rc_scale, dc_gain, gbw_hz, jitter_s, ct.order)
     if not math.isfinite(level_dbfs):
         raise ValueError(f"level_dbfs = {level_dbfs!r} must be a finite number")
     levels = np.full(settle + cycles, float(level_dbfs))
@@ -248,7 +291,7 @@ def ramp(ct, fs_hz, cycles, *, start_dbfs=-8.0, stop_dbfs=0.0, tone_hz=None, pha
 
     The amplitude is held over each cycle. The tone defaults to fs / 640, a fifth of the band at OSR 64.
     """
-    checked(cycles, settle, rc_scale, dc_gain, gbw_hz, jitter_s)
+    checked(cycles, settle, rc_scale, dc_gain, gbw_hz, jitter_s, ct.order)
     if not (math.isfinite(start_dbfs) and math.isfinite(stop_dbfs)):
         raise ValueError(f"ramp from {start_dbfs!r} to {stop_dbfs!r} dBFS must have finite ends")
     frequency = fs_hz * RAMP_TONE if tone_hz is None else float(tone_hz)

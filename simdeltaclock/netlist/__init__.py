@@ -8,8 +8,9 @@ import jinja2
 
 from simdeltaclock.config import ROOT, load_design, load_spec
 
-CELLS = ("ota",)
-BENCHES = ("ota", "ota_dc")
+# cells and benches: the template each is rendered from, and the integrator it belongs to
+CELLS = {"ota1": ("ota", 1), "ota2": ("ota", 2)}
+BENCHES = {"ota1": ("ota", 1), "ota2": ("ota", 2), "ota1_dc": ("ota_dc", 1), "ota2_dc": ("ota_dc", 2)}
 
 
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim")
@@ -58,22 +59,48 @@ def environment(root=ROOT):
     )
 
 
-def context(spec, design):
+# The OTA benches close the loop at DC with a resistor across each integrating capacitor of this many times the
+# resistance at the virtual ground. A larger one multiplies the OTA's offset under mismatch until an output rails.
+DC_FEEDBACK = 40
+
+
+def stage(design, index):
+    """The network around the OTA of integrator index: resistors from each virtual ground, feedback C and load."""
+    table = design[f"integrator{index}"]
+    if index == 1:
+        resistors = [("rin", table["rin_ohm"]), ("rdac", table["rdac_ohm"])]
+        found = {"cf_pf": table["c1_pf"], "load_pf": table["load_pf"], "rload_ohm": table["rnext_ohm"]}
+    else:
+        resistors = [("rc", table["rc_ohm"]), ("rdac", table["rdac_ohm"]), ("rk0a", table["rk0_ohm"]), ("rk0b", table["rk0_ohm"])]
+        found = {"cf_pf": table["c2_pf"], "load_pf": table["load_pf"], "rload_ohm": None}
+    vground = 1 / sum(1 / ohm for _, ohm in resistors)
+    return {"resistors": resistors, "rdc_ohm": round(DC_FEEDBACK * vground), **found}
+
+
+def context(spec, design, index=None):
+    """Template variables; with an integrator index, also that OTA as ota, its cell name and its network."""
     devices = spec["devices"]
-    return {
+    values = {
         "spec": spec,
         "modulator": spec["modulator"],
         "nmos": devices["nmos"],
         "pmos": devices["pmos"],
         **design,
     }
+    if index is not None:
+        values |= {"cell": f"ota{index}", "ota": design[f"ota{index}"], "stage": stage(design, index)}
+    return values
 
 
 def render(kind, name, spec=None, design=None, root=ROOT):
+    """A cell (ota1, ota2) or a bench (ota1, ota2, ota1_dc, ota2_dc) as text."""
     spec = spec or load_spec()
     design = design or load_design()
-    template = environment(root).get_template(f"{kind}/{name}.sp.j2")
-    return template.render(**context(spec, design))
+    known = CELLS if kind == "cells" else BENCHES
+    if name not in known:
+        raise KeyError(f"no {kind} named '{name}' (known: {', '.join(known)})")
+    template, index = known[name]
+    return environment(root).get_template(f"{kind}/{template}.sp.j2").render(**context(spec, design, index))
 
 
 def build(root=ROOT, spec=None, design=None):

@@ -36,15 +36,16 @@ def corners(limits=spice.LIMITS):
 
 
 def bench(name, folder, spec=None, design=None):
-    """Render the OTA cell and one bench into their own folders under folder."""
+    """Render one bench (ota1, ota2_dc, ...) and the OTA cell it holds into their own folders under folder."""
     spec = spec or load_spec()
     design = design or load_design()
     folder = Path(folder)
     (folder / "netlist").mkdir(parents=True, exist_ok=True)
     (folder / "benches").mkdir(parents=True, exist_ok=True)
-    cell = netlist.render("cells", "ota", spec, design)
+    name_of_cell = name.split("_")[0]
+    cell = netlist.render("cells", name_of_cell, spec, design)
     netlist.check_devices(cell)
-    (folder / "netlist" / "ota.spice").write_text(cell)
+    (folder / "netlist" / f"{name_of_cell}.spice").write_text(cell)
     path = folder / "benches" / f"{name}.sp"
     path.write_text(netlist.render("benches", name, spec, design))
     return path
@@ -122,14 +123,14 @@ def read_transfer(path):
     return table[:, 0], table[:, 1]
 
 
-def measure(corner_names=None, folder=RUNS, spec=None, design=None, limits=spice.LIMITS):
-    """Linear output range of the OTA at each corner, keyed by corner."""
+def measure(corner_names=None, folder=RUNS, spec=None, design=None, limits=spice.LIMITS, cell="ota1"):
+    """Linear output range of one OTA with its own load at each corner, keyed by corner."""
     corner_names = corner_names or corners(limits)
     folder = Path(folder)
-    path = bench("ota_dc", folder / "bench", spec, design)
+    path = bench(f"{cell}_dc", folder / "bench", spec, design)
     ranges = {}
     for corner in corner_names:
-        print(f"linear range: .dc sweep at {corner}", flush=True)
+        print(f"linear range: .dc sweep of {cell} at {corner}", flush=True)
         result = spice.run(path, folder / corner, spice.corner_header(corner, limits), expect=["points"])
         vin, vout = read_transfer(result.log.parent / TRANSFER)
         if len(vin) != int(result.figures["points"]):

@@ -257,8 +257,7 @@ class Table:
 
     def spline_weights(self, l):
         """Weights of the grid lengths in the not-a-knot spline over log length at l."""
-        lengths = np.log(self.axes["length"])
-        return CubicSpline(lengths, np.eye(lengths.size), axis=0)(math.log(l))
+        return length_weights(tuple(self.axes["length"].tolist()), float(l))
 
     def branch(self, l, vds, vsb):
         """The VGS indices over which gm/ID falls from its peak, with the gm/ID values."""
@@ -331,6 +330,13 @@ class Table:
         if not math.isfinite(result):
             raise TableError(f"{quantity} is not finite at length {l:g} um, vds {vds:g} V, vsb {vsb:g} V, vgs {vgs:g} V")
         return result
+
+
+@lru_cache(maxsize=256)
+def length_weights(lengths, l):
+    """Spline weights of the grid lengths at l; the sizing asks for few lengths many times."""
+    axis = np.log(np.array(lengths))
+    return CubicSpline(axis, np.eye(axis.size), axis=0)(math.log(l))
 
 
 @lru_cache(maxsize=32)

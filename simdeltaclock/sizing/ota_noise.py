@@ -98,19 +98,19 @@ def band_noise(frequency, density, low_hz, high_hz):
     return OtaNoise(rms, float(density[0]), float(density[-1]))
 
 
-def measure(corner_names=None, folder=RUNS, spec=None, design=None, limits=spice.LIMITS):
-    """In-band input noise of the OTA in the ota bench at each corner, keyed by corner."""
+def measure(corner_names=None, folder=RUNS, spec=None, design=None, limits=spice.LIMITS, cell="ota1"):
+    """In-band input noise of one OTA in its own bench at each corner, keyed by corner."""
     spec = spec or load_spec()
     corner_names = corner_names or corners(limits)
     low_hz, high_hz = band(spec)
     folder = Path(folder)
-    path = bench("ota", folder / "bench", spec, design)
+    path = bench(cell, folder / "bench", spec, design)
     block = control(low_hz, high_hz)
 
     # one run per corner
     table = {}
     for corner in corner_names:
-        print(f"ota noise: .noise from {low_hz:g} to {high_hz:g} Hz at {corner}", flush=True)
+        print(f"ota noise: .noise of {cell} from {low_hz:g} to {high_hz:g} Hz at {corner}", flush=True)
         result = spice.run(path, folder / corner, spice.corner_header(corner, limits), control=block, expect=["points"])
         frequency, density = read_spectrum(result.log.parent / SPECTRUM)
         if len(frequency) != int(result.figures["points"]):

@@ -25,14 +25,16 @@ class Unstable(ArithmeticError):
 
 
 class Corner(NamedTuple):
+    """RC product against nominal, and the linear range in volts: one for every integrator, or one of each."""
+
     rc_factor: float
-    range_v: float
+    range_v: object
 
 
 class Swing(NamedTuple):
     corner: str
     rc_factor: float
-    range_v: float
+    range_v: np.ndarray
     peaks: np.ndarray
     volts: np.ndarray
 
@@ -83,11 +85,17 @@ def peaks(ct, fs_hz, rc_factor, cycles=CYCLES, level_dbfs=LEVEL_DBFS, tone_bins=
     return largest
 
 
-def checked_corner(name, corner):
-    for field in ("rc_factor", "range_v"):
-        value = getattr(corner, field)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+def checked_corner(name, corner, order):
+    """The corner's linear range as one value per integrator."""
+    values = [("rc_factor", corner.rc_factor)]
+    ranges = corner.range_v if isinstance(corner.range_v, (tuple, list, np.ndarray)) else [corner.range_v] * order
+    if len(ranges) != order:
+        raise ValueError(f"corner {name}: range_v = {corner.range_v!r} must be one value or {order}")
+    values += [("range_v", value) for value in ranges]
+    for field, value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value) or value <= 0:
             raise ValueError(f"corner {name}: {field} = {value!r} must be a finite number above 0")
+    return np.array(ranges, dtype=float)
 
 
 def scale(ct, fs_hz, full_scale_v, corners, share=SHARE, swing=peaks):
@@ -106,13 +114,13 @@ def scale(ct, fs_hz, full_scale_v, corners, share=SHARE, swing=peaks):
     # swing of the unscaled loop at each corner's own RC
     swings = []
     for name, corner in corners.items():
-        checked_corner(name, corner)
+        ranges = checked_corner(name, corner, ct.order)
         largest = np.asarray(swing(ct, fs_hz, corner.rc_factor), dtype=float)
         if largest.shape != (ct.order,) or not np.all(np.isfinite(largest)) or np.any(largest <= 0):
             raise ValueError(f"corner {name}: swing {largest!r} is not {ct.order} finite peaks above 0")
         if largest.max() > UNSTABLE_PEAK:
             raise Unstable(f"the loop runs away at {name} (RC {corner.rc_factor - 1:+.1%}): a peak of {largest.max():.3g} times full scale")
-        swings.append(Swing(name, float(corner.rc_factor), float(corner.range_v), largest, largest * full_scale_v))
+        swings.append(Swing(name, float(corner.rc_factor), ranges, largest, largest * full_scale_v))
 
     # pick the tightest corner of each integrator
     needed = np.array([swing.volts / (share * swing.range_v) for swing in swings])
@@ -124,11 +132,14 @@ def scale(ct, fs_hz, full_scale_v, corners, share=SHARE, swing=peaks):
 
 def table(scaling, order):
     """Peak swing of each integrator at each corner against its linear range."""
-    lines = [f"  {'corner':<10}{'RC':>8}{'range V':>10}" + "".join(f"{f'x{index + 1} V':>10}{f'x{index + 1} %':>8}" for index in range(order))]
+    lines = [f"  {'corner':<10}{'RC':>8}" + "".join(f"{f'range{index + 1} V':>10}{f'x{index + 1} V':>10}{f'x{index + 1} %':>8}" for index in range(order))]
     for swing in scaling.swings:
         percent = scaling.percent(swing)
-        cells = "".join(f"{volts / factor:10.3f}{share:8.1f}" for volts, factor, share in zip(swing.volts, scaling.factors, percent))
-        lines.append(f"  {swing.corner:<10}{swing.rc_factor - 1:+8.1%}{swing.range_v:10.3f}{cells}")
+        cells = "".join(
+            f"{limit:10.3f}{volts / factor:10.3f}{share:8.1f}"
+            for limit, volts, factor, share in zip(swing.range_v, swing.volts, scaling.factors, percent)
+        )
+        lines.append(f"  {swing.corner:<10}{swing.rc_factor - 1:+8.1%}{cells}")
     for index, (factor, corner) in enumerate(zip(scaling.factors, scaling.deciding)):
         lines.append(f"  integrator {index + 1}: scale {factor:.4f}, set by {corner}")
     return lines

@@ -1,5 +1,5 @@
-* ota bench: open-loop gain, GBW, phase margin and noise of the OTA in the first integrator
-.include ../netlist/ota.spice
+* {{ cell }} bench: open-loop gain, GBW, phase margin and noise of the OTA in integrator {{ cell[-1] }}
+.include ../netlist/{{ cell }}.spice
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -16,23 +16,24 @@ cbn ginn gn 1u
 lbp gp vgp 1e6
 lbn gn vgn 1e6
 vcmac vcmpin vcm dc 0 ac 0
-xdut gp gn outp outn vcmpin ibias vdd 0 ota
+xdut gp gn outp outn vcmpin ibias vdd 0 {{ cell }}
 
-* integrator network; the 10 Meg resistors only close the loop at DC
-rinp vgp vcm {{ integrator1.rin_ohm }} noisy=0
-rdacp vgp vcm {{ integrator1.rdac_ohm }} noisy=0
-c1p vgp outn {{ integrator1.c1_pf }}p
-rdcp vgp outn 10meg noisy=0
-rinn vgn vcm {{ integrator1.rin_ohm }} noisy=0
-rdacn vgn vcm {{ integrator1.rdac_ohm }} noisy=0
-c1n vgn outp {{ integrator1.c1_pf }}p
-rdcn vgn outp 10meg noisy=0
+* integrator network; the resistors across the capacitors only close the loop at DC
+{%- for side, gate, out in (("p", "vgp", "outn"), ("n", "vgn", "outp")) %}
+{%- for name, ohm in stage.resistors %}
+{{ name }}{{ side }} {{ gate }} vcm {{ ohm }} noisy=0
+{%- endfor %}
+cf{{ side }} {{ gate }} {{ out }} {{ stage.cf_pf }}p
+rdc{{ side }} {{ gate }} {{ out }} {{ stage.rdc_ohm }} noisy=0
+{%- endfor %}
 
 * next stage and wiring
-clp outp 0 {{ integrator1.load_pf }}p
-cln outn 0 {{ integrator1.load_pf }}p
-rnp outp vcm {{ integrator1.rnext_ohm }} noisy=0
-rnn outn vcm {{ integrator1.rnext_ohm }} noisy=0
+clp outp 0 {{ stage.load_pf }}p
+cln outn 0 {{ stage.load_pf }}p
+{%- if stage.rload_ohm %}
+rnp outp vcm {{ stage.rload_ohm }} noisy=0
+rnn outn vcm {{ stage.rload_ohm }} noisy=0
+{%- endif %}
 
 .control
 * operating point and supply current
@@ -48,7 +49,7 @@ let loop = -(v(vgp) - v(vgn))
 let loop_phase = 180 / pi * cph(loop)
 meas ac dc_gain_db find vdb(gain) at=100
 meas ac unity_hz when vdb(gain)=0
-* Take the last crossing, because the 10 Meg resistors keep the loop gain below 0 dB at DC and
+* Take the last crossing, because the resistors across the capacitors keep the loop gain below 0 dB at DC and
 * a low-gain corner then crosses once on the way up.
 meas ac crossing_hz when vdb(loop)=0 fall=last
 meas ac crossing_phase find loop_phase at=crossing_hz

@@ -1,5 +1,5 @@
-* ota_dc: open-loop DC transfer of the OTA with the next stage's resistors, for its linear output range
-.include ../netlist/ota.spice
+* {{ cell }}_dc: open-loop DC transfer of the OTA with its own load, for its linear output range
+.include ../netlist/{{ cell }}.spice
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -11,11 +11,15 @@ ib 0 ibx {{ ota.ibias_ua }}u
 vdiff vdiff 0 0
 eip inp vcm vdiff 0 0.5
 ein inn vcm vdiff 0 -0.5
-xdut inp inn outp outn vcm ibias vdd 0 ota
+xdut inp inn outp outn vcm ibias vdd 0 {{ cell }}
 
 * next stage
-rnp outp vcm {{ integrator1.rnext_ohm }}
-rnn outn vcm {{ integrator1.rnext_ohm }}
+clp outp 0 {{ stage.load_pf }}p
+cln outn 0 {{ stage.load_pf }}p
+{%- if stage.rload_ohm %}
+rnp outp vcm {{ stage.rload_ohm }}
+rnn outn vcm {{ stage.rload_ohm }}
+{%- endif %}
 
 .control
 * transfer curve

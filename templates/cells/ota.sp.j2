@@ -1,8 +1,8 @@
-* ota: fully differential two-stage Miller OTA, NMOS input, CMFB to vcm
+* {{ cell }}: fully differential two-stage Miller OTA, NMOS input, CMFB to vcm
 {%- macro mos(name, d, g, s, b, model, dev) %}
 {{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ dev.w }}u l={{ dev.l }}u ng={{ dev.ng }}
 {%- endmacro %}
-.subckt ota inp inn outp outn vcm ibias vdd vss
+.subckt {{ cell }} inp inn outp outn vcm ibias vdd vss
 
 * bias
 {{- mos("xmb", "ibias", "ibias", "vss", "vss", nmos, ota.bias) }}
@@ -43,4 +43,4 @@ xccb zb outn cap_cmim w={{ ota.miller.w }}u l={{ ota.miller.l }}u
 {{- mos("xmtb", "tb", "ibias", "vss", "vss", nmos, ota.cmfb_tail) }}
 {{- mos("xmd1", "cmfb", "cmfb", "vdd", "vdd", pmos, ota.cmfb_load) }}
 {{- mos("xmd2", "cref", "cref", "vdd", "vdd", pmos, ota.cmfb_load) }}
-.ends ota
+.ends {{ cell }}

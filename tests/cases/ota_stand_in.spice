@@ -1,5 +1,5 @@
 * ota stand-in: 40 dB with poles at 500 kHz and 150 MHz, common mode 0.9 vcm with a pole at 10 MHz
-.subckt ota inp inn outp outn vcm ibias vdd vss
+.subckt ota1 inp inn outp outn vcm ibias vdd vss
 rbias ibias vss 10k
 
 * differential path
@@ -20,4 +20,4 @@ ebuffer held vss mode vss 1
 * outputs
 eoutp outp held second vss 0.5
 eoutn outn held second vss -0.5
-.ends ota
+.ends ota1

@@ -2,7 +2,7 @@
 
 simdeltaclock sizes and builds a clocked continuous-time delta-sigma front end on IHP SG13G2 at 1.2 V. It turns `design/spec.toml` into sized devices, SPICE netlists, ngspice testbenches and Magic layouts for two blocks: a second-order CIFB modulator (one-bit quantizer, NRZ DAC, fs = 32 MHz, BW = 250 kHz) and the 32 MHz Pierce crystal oscillator that clocks it. Every figure must hold from 1.08 to 1.32 V and from -40 to 125 C.
 
-The loop synthesis, its continuous-time mapping, the behavioural loop and an ideal ngspice model that checks it are built, and so is the first cell, the fully differential OTA of the first integrator. The sizing tool builds the gm/ID tables, scales the loop's states against the OTA's linear range at every corner and sizes the resistors and capacitors of both integrators from the noise budget. The rest of the modulator and the oscillator are still open, and `signoff/pending` lists every item that is not built or not met yet.
+The loop synthesis, its continuous-time mapping, the behavioural loop and an ideal ngspice model that checks it are built, and so are the first cells, the fully differential OTAs of both integrators. The sizing tool builds the gm/ID tables, sizes both OTAs from them, scales the loop's states against each OTA's linear range at every corner, maps the loop with the OTAs' response and sizes the resistors and capacitors of both integrators from the noise budget. The rest of the modulator and the oscillator are still open, and `signoff/pending` lists every item that is not built or not met yet.
 
 ## Setting up
 
@@ -37,10 +37,10 @@ The Python packages are numpy, scipy, jinja2, pandas, matplotlib and pytest, all
 | `simdeltaclock loop` | synthesises the NTF, realises the CIFB coefficients, maps them to continuous time with the half-sample delay and the k0 pulse, prints the loop report with the scaled loop and its swing at every corner, and writes the plots to `build/loop/` (`doc/loop.rst`) |
 | `simdeltaclock loop --check` | checks the loop as built: closed-loop poles inside the unit circle and a behavioural SQNR above 60 dB at -6 dBFS; exits with 1 and `loop UNSTABLE` otherwise |
 | `simdeltaclock lut` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, ss and ff and -40, 27 and 125 C into `build/lut/`, keeping every table whose key still matches (`--force` rebuilds them, `--jobs` sets the ngspice runs at a time) |
-| `simdeltaclock size` | scales the loop against the OTA's linear range at every corner, sizes the integrators' resistors and capacitors from the noise budget, prints the sizing report and writes `design/modulator.toml` (`doc/sizing.rst`) |
+| `simdeltaclock size` | sizes both OTAs from the gm/ID tables, scales the loop against their linear range at every corner, sizes the integrators' resistors and capacitors from the noise budget, prints the sizing report and writes `design/modulator.toml` (`doc/sizing.rst`, `doc/ota.rst`) |
 | `simdeltaclock build` | writes `build/netlist/*.spice`, `build/benches/*.sp` and `build/gds/*.gds` |
-| `simdeltaclock headroom` | runs the OTA's operating point at ss_cold and ss_hot and checks every tail and mirror |
-| `simdeltaclock cost` | times a transient of the first integrator for 1000 cycles at 3 ns and 0.5 ns steps (`doc/budget.rst`) |
+| `simdeltaclock headroom` | runs both OTAs' operating points at ss_cold and ss_hot and checks every tail and mirror |
+| `simdeltaclock cost --cell ota1` | times a transient of one integrator for 1000 cycles at 3 ns and 0.5 ns steps, the least of three runs, against the ideal ngspice model run beside it (`doc/budget.rst`) |
 
 Run them as `.venv/bin/python -m simdeltaclock COMMAND`. Every ngspice run of the tool sets `PDK=ihp-sg13g2`, uses the kit's `.spiceinit`, runs in its own folder with one thread and a fixed seed, and fails when its log holds an error line or a failed measure, whatever the exit code.
 
@@ -49,7 +49,8 @@ Run them as `.venv/bin/python -m simdeltaclock COMMAND`. Every ngspice run of th
 | Page | Contents |
 |---|---|
 | `doc/loop.rst` | the NTF, the CIFB and CT coefficients, the STF options and the RC values |
-| `doc/ota.rst` | the OTA's topology, hand calculation and results |
+| `doc/ota.rst` | both OTAs' topology, sizing and results |
+| `doc/proof.rst` | the sizing's predicted gm, GBW and noise against ngspice |
 | `doc/sizing.rst` | the gm/ID tables, the state scaling, the integrator values and the noise budget |
 | `doc/layout.rst` | how the layouts are drawn |
 | `doc/budget.rst` | the measured cost of a transient and the CI times |
