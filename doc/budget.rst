@@ -1,29 +1,30 @@
 Simulation cost and CI time
 ===========================
 
-The CI budget rests on the cost of one transistor-level transient. You can measure it with ``simdeltaclock cost``, which runs the first integrator (the OTA with Rin, Rdac and C1, and a 1 MOhm resistor across each C1 to close it at DC) at tt. The DAC resistors are driven by a 32 MHz square wave between vrefn and vrefp with 0.1 ns edges, and the inputs rest at vcm. Every run is one ngspice process in its own folder with one thread.
+The CI budget rests on the cost of one transistor-level transient. You can measure it with ``simdeltaclock cost``, which runs one integrator (the OTA with its input, DAC and k0 resistors and its capacitor, and a 1 MOhm resistor across each capacitor to close it at DC) at tt. The DAC resistors are driven by a 32 MHz square wave between vrefn and vrefp with 0.1 ns edges, and the other inputs rest at vcm. Every run is one ngspice process in its own folder with one thread. The command takes the least of three runs, and runs the ideal ngspice model of the loop (``doc/loop.rst``) for the same cycles after each as a reference.
 
 Cost per 1000 clock cycles
 --------------------------
 
-The runs ``signoff extract signoff/modulator.toml ota`` followed by ``simdeltaclock cost --netlist build/extracted/ota.spice --cycles 1000`` on this machine (8 cores, nothing else running) gave:
+The runs ``signoff extract signoff/modulator.toml ota1 ota2`` followed by ``simdeltaclock cost --cell ota1`` and ``simdeltaclock cost --cell ota2`` (1000 cycles, three runs each, one after the other) on this machine (8 cores, load average 1 to 2 from nothing else) gave:
 
-==============================  ============  ===========  ========================
-Netlist                         Transistors   Max step     Seconds per 1000 cycles
-==============================  ============  ===========  ========================
-extracted OTA (Magic, 135 C)    73            3 ns         73.9
-extracted OTA (Magic, 135 C)    73            0.5 ns       148.1
-schematic OTA                   24            3 ns         28.4
-==============================  ============  ===========  ========================
+================================  ============  ===========  ========================  ======================
+Netlist                           Transistors   Max step     Seconds per 1000 cycles   Ratio to ideal model
+================================  ============  ===========  ========================  ======================
+extracted ota1 (Magic, 135 C)     40            3 ns         37.2                      84
+extracted ota1 (Magic, 135 C)     40            0.5 ns       79.1                      178
+extracted ota2 (Magic, 135 C)     42            3 ns         40.5                      87
+extracted ota2 (Magic, 135 C)     42            0.5 ns       86.9                      187
+================================  ============  ===========  ========================  ======================
 
-The schematic row comes from the same bench with ``cost.measure('build/netlist/ota.spice', steps_ns=(3.0,), cycles=1000)``. The extracted netlist holds every finger as a device of its own, so it has 73 transistors against the schematic's 24 (the dummies of the input quad included).
+The ideal model took 0.44 and 0.47 s per 1000 cycles (least of three) in the two commands. Before the OTAs were sized from the tables, the hand-sized OTA extracted to 73 transistors and cost 73.9 s at 3 ns and 148.1 s at 0.5 ns in the same bench, and its 24-transistor schematic 28.4 s (runs of ``simdeltaclock cost`` recorded on this page at commit 52b39fb, without a reference run).
 
-The two 3 ns rows give about 6 s plus 0.93 s per transistor for every 1000 cycles. That is about 2.6 times the slope that the plan assumed (2.9 s plus 0.36 s per transistor). A 0.5 ns maximum step costs only twice as much as 3 ns here, against the nine times that the plan assumed, because the 0.1 ns DAC edges already hold the step short around every edge.
+The cost still grows by about 0.9 s per extracted transistor for every 1000 cycles, 2.6 times the slope that the plan assumed (2.9 s plus 0.36 s per transistor). Redrawing the OTAs halved the first one's cost, because it now has 40 transistors instead of 73. A 0.5 ns maximum step costs about twice as much as 3 ns, because the 0.1 ns DAC edges already hold the step short around every edge.
 
 What this means for the modulator
 ---------------------------------
 
-At 0.93 s per transistor, the plan's estimate of 35 s per 1000 cycles for a modulator of about 90 transistors does not hold. The OTA alone costs 74 s per 1000 cycles after extraction, and a modulator with two such OTAs, the comparator, the flip-flops and the DAC would cost several times that. The five sndr runs of 9000 cycles would then exceed the whole 60-minute budget on 2 cores. Corners, cycles and seeds are never cut, so the cost per cycle must come down before the modulator's benches are built. The levers to try, each measured with this bench, are fewer and wider fingers (fewer extracted devices), slower DAC edges in the testbench where the circuit allows, and the maximum step from the convergence run of the ideal model. This stays open as ``review:R8`` in ``signoff/pending``.
+At 0.9 s per transistor, the two OTAs alone cost about 78 s per 1000 cycles, and a modulator of 130 transistors would cost about 120 s. The five sndr runs of 8704 cycles would then take about 87 core-minutes, more than the whole 60-minute budget on 2 cores. Corners, cycles and seeds are never cut, so the cost per cycle must still come down before the modulator's benches are built. The levers left to measure with this bench are slower DAC edges in the testbench where the circuit allows, and the maximum step from the convergence run of the ideal model. This stays open as ``review:R8`` in ``signoff/pending``.
 
 CI time
 -------

@@ -25,6 +25,7 @@ HEADER = (
 )
 OTAS = ("ota1", "ota2")
 NULLING_LENGTHS_UM = (2.0, 8.0)
+TRANSISTOR_BUDGET = 130
 CORNER_CYCLES = 32768
 
 
@@ -64,6 +65,7 @@ class Sizing(NamedTuple):
     fault: object
     fs_hz: float
     range_load_ohm: float
+    dc_gain_min_db: float
 
 
 def read_settings(spec):
@@ -323,7 +325,7 @@ def size(spec=None, design=None, folder=RUNS, spec_path=SPEC):
     return Sizing(
         settings, loop, scaled, built, values, ranges, noise, scaled_states, unit_ohm, units,
         resistor_corner, sized, budgets, full_scale_v, iteration, sqnr_db, sized_otas, tables, mapped,
-        corner_sndr, ideal_sndr, fault, fs_hz, range_load,
+        corner_sndr, ideal_sndr, fault, fs_hz, range_load, float(modulator["ota"]["dc_gain_min_db"]),
     )
 
 
@@ -482,9 +484,11 @@ def ota_report(sizing):
                 f"{point.dc_gain_db:9.1f}{point.tail_margin_v * 1e3:9.0f}{point.noise_v * 1e9:10.1f}{point.current_a * 1e6:8.1f}"
             )
         slowest = min(entry.points, key=lambda point: point.gbw_hz)
+        weakest = min(entry.points, key=lambda point: point.dc_gain_db)
         lines.append(
             f"  needs {entry.required_hz / 1e6:.1f} MHz in the loop at its slowest corner, has {slowest.gbw_hz / 1e6:.1f} MHz"
-            f" at {slowest.corner} ({slowest.gbw_hz / entry.required_hz - 1:+.0%})"
+            f" at {slowest.corner} ({slowest.gbw_hz / entry.required_hz - 1:+.0%});"
+            f" needs {sizing.dc_gain_min_db:g} dB of DC gain, has {weakest.dc_gain_db:.1f} dB at {weakest.corner}"
         )
     hot = {name: {point.corner: point.current_a for point in sizing.otas[name].points} for name in OTAS}
     total = {corner: sum(hot[name][corner] for name in OTAS) for corner in hot["ota1"]}
@@ -492,8 +496,9 @@ def ota_report(sizing):
     count = sum(ota.transistors(sizing.tables[name]) for name in OTAS)
     lines += [
         "",
-        f"Both OTAs draw {total['tt'] * 1e6:.1f} uA at tt and at most {total[worst] * 1e6:.1f} uA at {worst}, ibias pins included;"
-        f" they extract to {count} transistors",
+        f"Both OTAs draw {total['tt'] * 1e6:.1f} uA at tt and at most {total[worst] * 1e6:.1f} uA at {worst}, ibias pins included",
+        f"They extract to {count} transistors, which leaves {TRANSISTOR_BUDGET - count} of the modulator's {TRANSISTOR_BUDGET}"
+        " for the cells that are not sized yet",
     ]
     return lines
 
