@@ -168,6 +168,6 @@ The row ``cm_offset_mismatch`` took three attempts. Each was run with ``signoff 
    turned a few mV of input offset into a differential output that the sense pairs could not follow. With the DC
    feedback described above, both OTAs meet the row, -6.9 to +7.5 mV and -24.6 to +5.8 mV. The nominal offset fell
    from -14 mV to within +-7.4 mV at every corner when the fixed loads were trimmed, because the pbias sink at its
-   higher VDS carries about a tenth more than the bias diode.
+   higher VDS carries 13 % more than the bias diode at tt.
 
 The specification holds this row at tt only. The other corners were not run with mismatch in this release.

@@ -399,12 +399,13 @@ def pmos_finger(current_a, l, gm_id, vds):
 
 
 def ratio_fingers(ratio):
-    """Fingers of a diode and of its mirror, one of them a single finger, nearest the ratio mirror / diode."""
+    """Fingers of a diode and of its mirror, one of them a single finger, whose ratio mirror / diode is nearest ratio."""
     if not ratio > 0:
         raise SizingError(f"mirror ratio {ratio!r} is not above 0")
     if ratio >= 1:
         return 1, max(1, round(ratio))
-    return max(1, round(1 / ratio)), 1
+    counts = {max(1, math.floor(1 / ratio)), math.ceil(1 / ratio)}
+    return min(sorted(counts), key=lambda count: abs(1 / count - ratio)), 1
 
 
 def whole(value, name):
@@ -594,9 +595,11 @@ def size(name, settings, corners, load, required_hz, dc_gain_min_db, headroom_mi
 
 def nulling_length(rz_ohm, short, long):
     """Length in um of an rppd with rz_ohm, on the straight line through two measured (length um, ohm) points."""
-    slope = (long[1] - short[1]) / (long[0] - short[0])
-    length = short[0] + (rz_ohm - short[1]) / slope
-    if not slope > 0 or not length > 0:
+    rise, run = long[1] - short[1], long[0] - short[0]
+    if not (rise > 0 and run > 0):
+        raise SizingError(f"no rppd length: the points {short} and {long} do not rise with length")
+    length = short[0] + (rz_ohm - short[1]) * run / rise
+    if not length > 0:
         raise SizingError(f"no rppd length gives {rz_ohm:.0f} ohm from {short} and {long}")
     return snap(length)
 
@@ -623,4 +626,10 @@ DUMMIES = 2
 
 def transistors(table):
     """Transistors that Magic extracts from one OTA drawn from its design table: one per finger, and the quad's dummies."""
-    return DUMMIES + sum(count * int(table[key]["ng"]) for key, count in INSTANCES.items())
+    total = DUMMIES
+    for key, count in INSTANCES.items():
+        fingers = table[key]["ng"]
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise SizingError(f"{key}: ng = {fingers!r} is not a whole number of fingers")
+        total += count * fingers
+    return total
