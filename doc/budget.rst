@@ -29,7 +29,7 @@ At 0.9 s per transistor, the two OTAs alone cost about 78 s per 1000 cycles, and
 CI time
 -------
 
-CI runs ``bash .ci/run`` on a fresh clone: it creates the virtual environment, builds every netlist and layout, runs pytest, signs off the modulator (today only the OTA is built) and prints ``signoff/pending``.
+CI runs ``bash .ci/run`` on a fresh clone: it creates the virtual environment, builds every netlist and layout, runs pytest, signs off the modulator (today both OTAs are built) and prints ``signoff/pending``.
 
 These runs of ``bash .ci/run`` on a fresh clone with an empty HOME measured the whole job on this machine (8 cores):
 
@@ -40,11 +40,13 @@ Run                                    Commit      Cores      Virtual environmen
 ``taskset -c 0,1 bash .ci/run``        61470b3     2          57 s                                  296 s        427 s
 ``bash .ci/run``                       1dc6c4a     8          54 s                                  304 s        443 s
 ``taskset -c 0,1 bash .ci/run``        a77ca71     2          54 s                                  343 s        510 s
+``bash .ci/run``                       4481b0c     8          57 s                                  496 s        654 s
+``taskset -c 0,1 bash .ci/run``        f6a733f     2          57 s                                  549 s        774 s
 =====================================  ==========  =========  ====================================  ===========  ========
 
-Most of the time goes to the agreement tests of the ideal model (about 3 minutes, see below) and to installing the Python packages. Building the OTA's layout takes about 4 s, and ``signoff run signoff/modulator.toml`` about 45 s on 8 cores (DRC 14 s, LVS and extraction 2 s each, the ota bench at five corners and 30 mismatch seeds 10 s, and the eld_sign fault 24 s). Every transient bench that is added later must set ``minutes`` in its ``[[bench]]`` entry from a measured run, and its time must be added to this page.
+Most of the time goes to the agreement tests of the ideal model (about 3 minutes, see below), to the regeneration of ``design/modulator.toml`` and to installing the Python packages. Building both OTAs' layouts takes about 7 s, and ``signoff run signoff/modulator.toml`` about 45 s on 8 cores (DRC 15 s, LVS and extraction 2 s each, both ota benches at five corners and 30 mismatch seeds 16 s, and the eld_sign fault 25 s). Every transient bench that is added later must set ``minutes`` in its ``[[bench]]`` entry from a measured run, and its time must be added to this page.
 
-The sizing step added about 80 s on 8 cores and 80 s on 2. The gm/ID tables take 15 to 41 s (below), the loop report now measures the passives and the OTA's range at five corners (about 18 s), and the new tests add about 50 s, most of it the regeneration of ``design/modulator.toml`` (about 20 s) and the tables and direct simulations of ``tests/test_lut.py`` (about 30 s).
+The OTA sizing added about 210 s on 8 cores and 260 s on 2 against the runs before it (1dc6c4a and a77ca71). Most of it is the regeneration of ``design/modulator.toml`` in ``tests/test_size.py``, which now sizes both OTAs twice, measures both OTAs' ranges and runs the behavioural loop at every corner with each OTA's quarter tail (about 2.5 minutes), and the loop report, which measures both ranges (about 30 s). The earlier sizing step added about 80 s on 8 cores and 80 s on 2. The gm/ID tables take 15 to 41 s (below), the loop report now measures the passives and the OTA's range at five corners (about 18 s), and the new tests add about 50 s, most of it the regeneration of ``design/modulator.toml`` (about 20 s) and the tables and direct simulations of ``tests/test_lut.py`` (about 30 s).
 
 gm/ID tables
 ------------

@@ -87,12 +87,6 @@ def corner_temperatures(limits=spice.LIMITS):
     return {entry["name"]: float(entry["temp"]) for entry in read_toml(limits).get("corner", [])}
 
 
-def with_load(design, rnext_ohm, load_pf):
-    """A copy of the design with the first integrator's load set, for the OTA benches."""
-    changed = {**design, "integrator1": {**design.get("integrator1", {}), "rnext_ohm": rnext_ohm, "load_pf": load_pf}}
-    return changed
-
-
 def swing_range(spec):
     """Differential DAC swing vrefp - vrefn, which is the full scale while Rin = Rdac."""
     modulator = spec["modulator"]
