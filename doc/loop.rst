@@ -182,9 +182,9 @@ the budget. Its run on the present design printed:
 Corner     RC        GBW1 MHz    GBW2 MHz    SNDR dB   Ideal dB   First OTA's tail/4   Second OTA's tail/4
 =========  ========  ==========  ==========  ========  =========  ===================  ===================
 tt         +0.0 %    75.6        101.8       68.31     69.86      66.91                63.69
-ss_hot     -17.3 %   55.8        79.9        66.99     69.30      65.26                63.21
+ss_hot     -17.3 %   55.8        79.9        66.99     69.30      65.27                63.22
 ss_cold    +19.7 %   92.1        114.0       67.98     69.88      66.97                65.16
-ff_hot     +23.2 %   55.6        77.7        66.50     70.58      64.90                61.62
+ff_hot     +23.2 %   55.6        77.7        66.50     70.58      64.90                61.61
 ff_cold    -19.6 %   104.5       137.9       68.66     68.61      67.81                65.11
 =========  ========  ==========  ==========  ========  =========  ===================  ===================
 

@@ -73,10 +73,10 @@ resistor adds a pole and a zero more than two decades below the GBW. ``tests/tes
 margin and the GBW against a hand calculation on a stand-in amplifier, once with a DC gain of 100 and once with 10,
 whose loop gain rises through 0 dB before it falls.
 
-Note that the bench opens the loop at the gates, so the pair's gate capacitance is missing from the virtual ground.
-With a replica of it on each virtual ground (0.18 pF), the first OTA's phase margin fell from 75.9 to 69.2 degrees at
-tt and from 69.7 to 62.1 at ff_cold (schematic of an earlier sizing with the same devices, run by hand). The sizing
-therefore holds the phase margin with the gates in place.
+The inductors that open the loop also take the pair's gates off the virtual grounds, where the integrator has them.
+A capacitor of the pair's gate capacitance at tt, as the sizing predicts it (``gate_ff`` of the pair's table, 176.6 fF
+for ota1 and 20.0 fF for ota2), therefore stands in for them on each virtual ground. Without it the first OTA's phase
+margin read 69.0 instead of 62.2 degrees at ff_cold after extraction.
 
 Sizing
 ------
@@ -121,11 +121,11 @@ First OTA (ota1):
 ========  ==========  ========  ================  ===========  =========  ==========  ==================
 Corner    DC gain dB  GBW MHz   Phase margin deg  CM PM deg    CM mV      Current uA  Noise nV/rtHz 100k
 ========  ==========  ========  ================  ===========  =========  ==========  ==================
-tt        47.5        81.9      75.4              71.2         -0.4       172.1       26.5
-ss_hot    43.5        61.1      70.0              71.6         7.4        171.8       35.9
-ss_cold   47.9        98.6      81.7              74.2         0.7        167.0       22.3
-ff_hot    46.3        58.2      79.5              75.0         0.0        177.0       33.8
-ff_cold   50.9        120.0     69.0              64.4         -5.6       175.5       20.3
+tt        47.5        78.5      69.2              68.7         -0.4       172.1       26.5
+ss_hot    43.5        58.9      64.9              69.3         7.4        171.8       35.9
+ss_cold   47.9        93.6      75.0              71.9         0.7        167.0       22.3
+ff_hot    46.3        56.7      74.1              73.0         0.0        177.0       33.8
+ff_cold   50.9        111.4     62.2              61.3         -5.6       175.5       20.3
 ========  ==========  ========  ================  ===========  =========  ==========  ==================
 
 Second OTA (ota2):
@@ -133,16 +133,17 @@ Second OTA (ota2):
 ========  ==========  ========  ================  ===========  =========  ==========  ==================
 Corner    DC gain dB  GBW MHz   Phase margin deg  CM PM deg    CM mV      Current uA  Noise nV/rtHz 100k
 ========  ==========  ========  ================  ===========  =========  ==========  ==================
-tt        52.2        101.6     72.9              70.5         -2.2       122.1       44.7
-ss_hot    48.5        81.1      70.5              70.7         5.4        121.0       58.7
-ss_cold   51.9        110.6     77.9              72.6         -3.0       118.0       39.7
-ff_hot    52.0        75.9      77.1              73.3         0.5        125.9       53.0
-ff_cold   55.4        141.1     67.7              65.2         -7.1       124.2       34.8
+tt        52.2        100.9     71.8              70.0         -2.2       122.1       44.7
+ss_hot    48.5        80.6      69.5              70.3         5.4        121.0       58.7
+ss_cold   51.9        109.9     76.7              72.2         -3.0       118.0       39.7
+ff_hot    52.0        75.6      76.1              73.0         0.5        125.9       53.0
+ff_cold   55.4        139.7     66.4              64.7         -7.1       124.2       34.8
 ========  ==========  ========  ================  ===========  =========  ==========  ==================
 
-Every row holds at every corner. Over 30 mismatch seeds at tt the output common mode stayed between -6.9 and
-+7.5 mV for ota1 (3.4 mV rms) and between -24.6 and +5.8 mV for ota2 (6.2 mV rms), and the phase margin between
-75.1 and 76.0 and between 72.6 and 73.4 degrees. The first OTA's noise over the band is 21.9 to 38.4 nV/rtHz against
+Every row holds at every corner. The least margins are the first OTA's phase margins at ff_cold, 2.2 and 1.3
+degrees above 60. Over 30 mismatch seeds at tt the output common mode stayed between -6.9 and +7.5 mV for ota1
+(3.4 mV rms) and between -24.6 and +5.8 mV for ota2 (6.2 mV rms), and the phase margin between 68.9 and 69.7 and
+between 71.4 and 72.3 degrees. The first OTA's noise over the band is 21.9 to 38.4 nV/rtHz against
 the 44.8 to 56.9 nV/rtHz that the budget leaves it (``doc/sizing.rst``).
 
 The cells are 44.5 x 72.1 um (3211 um2) and 40.5 x 60.2 um (2445 um2). Each extracts to 40 and 42 transistors, one

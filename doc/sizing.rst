@@ -6,9 +6,9 @@ and writes them into ``design/modulator.toml``. It sizes each OTA from the gm/ID
 integrator gives it (``doc/ota.rst``), scales each integrator's output so that its peak swing stays at 70 % of its own
 OTA's linear output range at every corner, maps the loop with each OTA's closed-loop response, chooses Rin = Rdac from
 the in-band noise budget, and sets every other resistor as a whole number of unit rppd segments. Each step depends on
-the others, so the command repeats them until the file stops changing (three passes of the OTAs on the committed
+the others, so the command repeats them until the file stops changing (two passes of the OTAs on the committed
 design). You run it after a change of ``design/spec.toml``, and commit the file that it writes. A test regenerates
-the file and fails if the committed one differs. It takes about 2.5 minutes on 8 cores.
+the file and fails if the committed one differs. It takes about 2 to 2.5 minutes on 8 cores.
 
 The settings of the integrators are in ``[modulator.sizing]`` of ``design/spec.toml``, and those of each OTA in
 ``[modulator.ota1]`` and ``[modulator.ota2]``:

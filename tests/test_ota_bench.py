@@ -20,12 +20,13 @@ MODE_HZ = 1 / (2 * math.pi * 1e3 * 15.915e-12)
 
 
 def loop_gain(frequency, integrator, gain=GAIN):
-    """Loop gain of the stand-in in the bench's integrator, with the resistors across C1."""
+    """Loop gain of the stand-in in the bench's integrator, with the resistors across C1 and the gate replicas."""
     s = 2j * math.pi * frequency
     amplifier = gain / ((1 + s / (2 * math.pi * FIRST_HZ)) * (1 + s / (2 * math.pi * SECOND_HZ)))
     vground = 1 / (1 / integrator["rin_ohm"] + 1 / integrator["rdac_ohm"])
     feedback = s * integrator["c1_pf"] * 1e-12 + 1 / round(netlist.DC_FEEDBACK * vground)
-    return amplifier * feedback / (feedback + 1 / integrator["rin_ohm"] + 1 / integrator["rdac_ohm"])
+    gates = s * load_design()["ota1"]["pair"]["gate_ff"] * 1e-15
+    return amplifier * feedback / (feedback + 1 / integrator["rin_ohm"] + 1 / integrator["rdac_ohm"] + gates)
 
 
 def run_stand_in(folder, gain=GAIN):

@@ -111,8 +111,8 @@ class Point(NamedTuple):
     gbw_hz: float
     pole_hz: float
     phase_margin_deg: float
-    bench_gbw_hz: float
-    bench_phase_margin_deg: float
+    bare_gbw_hz: float
+    bare_phase_margin_deg: float
     cm_phase_margin_deg: float
     dc_gain_db: float
     tail_margin_v: float
@@ -120,6 +120,7 @@ class Point(NamedTuple):
     current_a: float
     fixed_a: float
     trim_a: float
+    gate_f: float
 
 
 class Sized(NamedTuple):
@@ -332,8 +333,8 @@ class Predictor:
         )
         rz = self.nulling * corner.res_ratio if self.nulling else settings.nulling_factor / gm6
         vground = 1 / (self.load.vground_ohm * corner.res_ratio)
-        # In the integrator the pair's gates load the virtual ground. The ota bench opens the loop at the gates,
-        # so its virtual ground has none, which raises its GBW and lowers its phase margin.
+        # The pair's gates load the virtual ground. Without them (bare) the GBW is higher and the phase margin can be
+        # lower, so the phase margin held is the lesser of both.
         cgg1 = self.value("nmos", "cgg", pair, vds1, vgs1, vsb)
         cgg6 = self.value("pmos", "cgg", devices["second"], vdd - self.vcm, vsg6)
         stages = Stages(
@@ -341,7 +342,7 @@ class Predictor:
             TRANSIT * cgg1 / gm1, TRANSIT * cgg6 / gm6,
         )
         gbw, phase = stages.crossing()
-        bench_gbw, bench_phase = stages._replace(vground_c=0.0).crossing()
+        bare_gbw, bare_phase = stages._replace(vground_c=0.0).crossing()
         self.stages = stages
 
         # common-mode loop: the sense pairs steer the CMFB diode, whose node pole delays the trim devices
@@ -374,8 +375,8 @@ class Predictor:
         fixed = pbias * devices["load"].w / devices["pbias"].w
         trim = cmfb * devices["load_trim"].w / devices["cmfb_load"].w
         return Point(
-            corner.name, tail, gm1, gm6, gbw, pole, min(phase, bench_phase), bench_gbw, bench_phase, cm_phase,
-            dc_gain_db, margin, noise, current, fixed, trim,
+            corner.name, tail, gm1, gm6, gbw, pole, min(phase, bare_phase), bare_gbw, bare_phase, cm_phase,
+            dc_gain_db, margin, noise, current, fixed, trim, cgg1,
         )
 
     def band_noise(self, parts, gm1):
@@ -610,6 +611,10 @@ def tables(sized, ibias_ua, nulling_l_um, settings):
     for key, device in sized.devices.items():
         found[key] = {"w": round(device.w, 2), "l": device.l, "ng": device.fingers}
     found["pair"]["units"] = 2
+
+    # gate capacitance of one side at tt, for the replica that the ota bench puts on each virtual ground
+    typical = next(point for point in sized.points if point.corner == "tt")
+    found["pair"]["gate_ff"] = round(typical.gate_f * 1e15, 1)
     side = integrators.square_side(sized.miller_f)
     found["miller"] = {"w": side, "l": side}
     found["nulling"] = {"w": settings.nulling_w_um, "l": nulling_l_um}

@@ -222,7 +222,7 @@ def compare(cells=("ota1", "ota2"), folder=RUNS, spec=None, design=None, limits=
             point = points[corner]
             for figure, predicted, measured, tolerance, kind, held in (
                 ("gm1", point.gm1, found.gm1, GM_TOLERANCE, "relative", True),
-                ("gbw", point.bench_gbw_hz, found.gbw_hz, GBW_TOLERANCE, "relative", True),
+                ("gbw", point.gbw_hz, found.gbw_hz, GBW_TOLERANCE, "relative", True),
                 ("noise", point.noise_v, found.noise_v, NOISE_TOLERANCE_DB, "db", cell in NOISE_HELD),
             ):
                 record = agree(f"{cell} {corner} {figure}", predicted, measured, tolerance, kind)

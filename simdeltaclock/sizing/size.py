@@ -468,13 +468,13 @@ def ota_report(sizing):
         for key, device in entry.devices.items():
             lines.append(f"  {key:<12}{device.fingers:8d}{device.finger_um:11.2f}{device.w:8.2f}{device.l:7.2f}")
         lines += [
-            f"  {'corner':<10}{'gm1 uS':>8}{'GBW MHz':>9}{'bench':>7}{'PM deg':>8}{'bench':>7}{'CM PM':>7}{'gain dB':>9}"
+            f"  {'corner':<10}{'gm1 uS':>8}{'GBW MHz':>9}{'bare':>7}{'PM deg':>8}{'bare':>7}{'CM PM':>7}{'gain dB':>9}"
             f"{'tail mV':>9}{'noise nV':>10}{'I uA':>8}",
         ]
         for point in entry.points:
             lines.append(
-                f"  {point.corner:<10}{point.gm1 * 1e6:8.1f}{point.gbw_hz / 1e6:9.1f}{point.bench_gbw_hz / 1e6:7.1f}"
-                f"{point.phase_margin_deg:8.1f}{point.bench_phase_margin_deg:7.1f}{point.cm_phase_margin_deg:7.1f}"
+                f"  {point.corner:<10}{point.gm1 * 1e6:8.1f}{point.gbw_hz / 1e6:9.1f}{point.bare_gbw_hz / 1e6:7.1f}"
+                f"{point.phase_margin_deg:8.1f}{point.bare_phase_margin_deg:7.1f}{point.cm_phase_margin_deg:7.1f}"
                 f"{point.dc_gain_db:9.1f}{point.tail_margin_v * 1e3:9.0f}{point.noise_v * 1e9:10.1f}{point.current_a * 1e6:8.1f}"
             )
         slowest = min(entry.points, key=lambda point: point.gbw_hz)

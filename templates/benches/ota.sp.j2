@@ -18,13 +18,15 @@ lbn gn vgn 1e6
 vcmac vcmpin vcm dc 0 ac 0
 xdut gp gn outp outn vcmpin ibias vdd 0 {{ cell }}
 
-* integrator network; the resistors across the capacitors only close the loop at DC
+* integrator network; the resistors across the capacitors only close the loop at DC, and cgp and cgn stand in
+* for the pair's gates, which the inductors take off the virtual grounds
 {%- for side, gate, out in (("p", "vgp", "outn"), ("n", "vgn", "outp")) %}
 {%- for name, ohm in stage.resistors %}
 {{ name }}{{ side }} {{ gate }} vcm {{ ohm }} noisy=0
 {%- endfor %}
 cf{{ side }} {{ gate }} {{ out }} {{ stage.cf_pf }}p
 rdc{{ side }} {{ gate }} {{ out }} {{ stage.rdc_ohm }} noisy=0
+cg{{ side }} {{ gate }} 0 {{ ota.pair.gate_ff }}f
 {%- endfor %}
 
 * next stage and wiring
