@@ -101,3 +101,16 @@ def test_rotation_is_magics():
     # measured with getcell on a 3 x 1 um rectangle at the origin
     assert Rect(0, 0, 3000, 1000).rotated(90) == Rect(0, -3000, 1000, 0)
     assert Rect(0, 0, 3000, 1000).rotated(270) == Rect(-1000, 0, 0, 3000)
+
+
+def test_tail_in_halves():
+    print("a tail of four fingers in two halves, and one of three that cannot be", flush=True)
+    element = schematic.Element("xmt", "sg13_lv_nmos", ["tail", "ibias", "vss", "vss"], {"w": 31.48, "l": 2.0, "ng": 4})
+    found = floorplan.schematic_devices({"xmt": element}, {"fingers": {"xmt": "halves"}})
+    print(f"  instances {sorted(found)}: {[found[name].spec for name in sorted(found)]}", flush=True)
+    assert sorted(found) == ["xmt.1", "xmt.2"]
+    assert [found[name].spec[3] for name in sorted(found)] == [2, 2]
+    assert all(found[name].spec[1] == 7.87 for name in found)
+    odd = schematic.Element("xmt", "sg13_lv_nmos", ["tail", "ibias", "vss", "vss"], {"w": 23.61, "l": 2.0, "ng": 3})
+    with pytest.raises(layout.LayoutError, match="two equal halves"):
+        floorplan.schematic_devices({"xmt": odd}, {"fingers": {"xmt": "halves"}})

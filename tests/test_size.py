@@ -81,3 +81,15 @@ def test_other_orders_fail(tmp_path):
     print("size a third-order loop", flush=True)
     with pytest.raises(SpecError, match="order 2"):
         size.size(spec=load_spec(path), spec_path=path, folder=tmp_path / "runs")
+
+
+def test_differences_name_the_changed_lines():
+    old = {"integrator1": {"scale": 8.8686, "rc_units": 7}}
+    new = {"integrator1": {"scale": 8.4553, "rc_units": 7}}
+    print("one changed value, in both orders, and none", flush=True)
+    assert size.differences(old, new) == ["scale = 8.8686 -> scale = 8.4553"]
+    assert size.differences(new, old) == ["scale = 8.4553 -> scale = 8.8686"]
+    assert size.differences(old, old) == []
+    longer = {"integrator1": {"scale": 8.8686, "rc_units": 7, "range_load_ohm": 18336.5}}
+    print(f"  a new line: {size.differences(old, longer)}", flush=True)
+    assert size.differences(old, longer) == ["3 lines -> 4 lines"]
