@@ -146,10 +146,11 @@ Function               Use
 ``quarter_tail``       the OTA and corner where a tail cut to a quarter costs most SNDR
 =====================  ===============================================================================================
 
-The solve points of ``compensate`` were chosen on the scaled loop with 60 MHz on both OTAs. Exact on samples 1 to 3,
-the slope of the sampled ramp came out 22 % high and the SQNR at RC 0.804 fell to 58.5 dB. Least squares over 128
-samples followed the large late samples and gave 67.3, 68.1 and 67.0 dB at RC 0.804, 1 and 1.232. Samples 1 and 2
-with the step from 3 to 4 gave 70.2, 69.8 and 68.8 dB. ``tests/test_loop_ota.py`` holds the mapping and the sweep to
+The solve points of ``compensate`` were chosen on the scaled loop with 60 MHz on both OTAs, by runs of the four-phase
+SNDR at -6 dBFS made while the mapping was written, with scripts that are not kept in the repository. Exact on
+samples 1 to 3, the slope of the sampled ramp came out 22 % high and the SQNR at RC 0.804 fell to 58.5 dB. Least
+squares over 128 samples followed the large late samples and gave 67.3, 68.1 and 67.0 dB at RC 0.804, 1 and 1.232.
+Samples 1 and 2 with the step from 3 to 4 gave 70.2, 69.8 and 68.8 dB. ``tests/test_loop_ota.py`` holds the mapping and the sweep to
 these properties on a few points.
 
 The sizing maps the loop at the geometric middle of each OTA's GBW over the corners (``doc/sizing.rst``). How much the
@@ -193,6 +194,10 @@ with one OTA's tail cut to a quarter of its width, as the sizing predicts it: th
 raises its noise, the second's mostly lowers its GBW. The second costs most, 4.9 dB at ff_hot,
 where it leaves 61.6 dB. That is the OTA and the corner that the fault of the next release is held to. A four-phase
 figure scatters by about 0.2 to 0.3 dB, so the corner could as well be tt (4.6 dB).
+
+The prediction takes a tail cut to a quarter of its width to carry a quarter of its current. The kit's NMOS
+threshold rises as a finger narrows (``doc/ota.rst``), so the real quarter-width tail carries less than that, and
+its OTA loses more GBW than predicted. The transistor-level run of the fault will show by how much.
 
 SNDR and maximum stable input
 -----------------------------

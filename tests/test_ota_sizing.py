@@ -100,34 +100,6 @@ def test_missing_ota_table_fails(spec):
         ota.read_settings(spec, "ota3")
 
 
-# least count by bisection
-
-@pytest.mark.parametrize("start, stop, step, first, expected", [
-    (1, 16, 1, 1, 1),
-    (1, 16, 1, 16, 16),
-    (1, 16, 1, 7, 7),
-    (1, 16, 1, 17, None),
-    (2, 16, 2, 5, 6),
-    (2, 16, 2, 6, 6),
-    (2, 16, 2, 16, 16),
-    (2, 15, 2, 15, None),
-])
-def test_least_count(start, stop, step, first, expected):
-    calls = []
-
-    def meets(count):
-        calls.append(count)
-        return count >= first
-
-    found = ota.least(start, stop, step, meets)
-    print(f"least of {start}..{stop} step {step} with counts from {first} on: {found}, asked {calls}", flush=True)
-    assert found == expected
-    assert all((count - start) % step == 0 and start <= count <= stop for count in calls)
-
-    # bisection of at most 16 counts takes the top one and four halvings
-    assert len(calls) <= 6
-
-
 # finger ratios
 
 @pytest.mark.parametrize("ratio, expected", [
@@ -426,6 +398,24 @@ def test_slowest_corner_in_either_order(settings):
         assert slowest.gbw_hz >= settings.gbw_hz * settings.gbw_margin
         results.append((sized.devices, sized.miller_f, sized.pair_gm_id, speeds))
     assert results[0] == results[1]
+
+
+def test_trimmed_loads_are_checked_again(settings, monkeypatch):
+    load = size.ota_loads(load_design())["ota1"]
+    plain = ota.predict
+
+    # Spoil the phase margin of the trimmed OTA only, whose fixed loads no longer match the pbias diode's fingers.
+    def spoiled(corners, vcm, ibias_a, devices, *rest, **options):
+        points = plain(corners, vcm, ibias_a, devices, *rest, **options)
+        if devices["load"].finger_um != devices["pbias"].finger_um:
+            points = [point._replace(phase_margin_deg=0.0) for point in points]
+        return points
+
+    monkeypatch.setattr(ota, "predict", spoiled)
+    print("size ota1 at tt with the trimmed OTA's phase margin spoiled", flush=True)
+    with pytest.raises(ota.SizingError, match="ota1: the OTA no longer meets") as error:
+        ota.size("ota1", settings, [TT], load, settings.gbw_hz, 40.0, 0.05, VCM, IBIAS_A)
+    print(f"  {error.value}", flush=True)
 
 
 # transistor count

@@ -33,10 +33,6 @@ HEADROOM_MARGIN_V = 0.025
 # fixed and trim loads against half the tail, before the CMFB pulls them
 BALANCE = 0.15
 
-# NMOS mirror devices fed from the bias diode, and the PMOS devices of each mirror
-NMOS_MIRRORS = ("bias", "tail", "sink", "cmfb_tail", "pbias_sink")
-
-
 class SizingError(ArithmeticError):
     """An OTA that the rules cannot size within their bounds."""
 
@@ -467,23 +463,6 @@ def devices_for(settings, ibias_a, tail_fingers, sink_fingers, pair_gm_id, vdd, 
     }
 
 
-def least(start, stop, step, meets):
-    """The least count from start to stop in steps of step for which meets(count) holds, by bisection.
-
-    meets must be monotone in the count. None when even stop fails.
-    """
-    low, high = 0, (stop - start) // step
-    if not meets(start + step * high):
-        return None
-    while low < high:
-        middle = (low + high) // 2
-        if meets(start + step * middle):
-            high = middle
-        else:
-            low = middle + 1
-    return start + step * low
-
-
 def predict(corners, vcm, ibias_a, devices, load, settings, miller_f, nulling_ohm=None):
     """Points at every corner. Without nulling_ohm, the nulling resistor is nulling_factor / gm6 at tt."""
     if nulling_ohm is None:
@@ -498,9 +477,11 @@ def predict(corners, vcm, ibias_a, devices, load, settings, miller_f, nulling_oh
 def size(name, settings, corners, load, required_hz, dc_gain_min_db, headroom_min_v, vcm, ibias_a, vdd=1.2):
     """Fingers, gm/ID and widths of one OTA that meet its GBW, phase margin, gain and headroom at every corner.
 
-    The tail, in two equal halves, takes the fewest fingers, and then each sink the fewest, with which the largest
-    square cap_cmim that keeps the required GBW times the margin at the slowest corner also gives the phase
-    margin and the DC gain, with its margin, at every corner. The pair's gm/ID rises from its setting until the tail keeps its headroom at the slow corners.
+    The tail, in two equal halves, takes the fewest fingers, and then each sink the fewest, with which the square
+    cap_cmim that keeps the required GBW times the margin at the slowest corner (the largest such within 1 %) also
+    gives the phase margin, the common-mode phase margin and the DC gain, with its margin, at every corner. The
+    pair's gm/ID rises from its setting until the tail keeps its headroom at the slow corners. The fixed loads are
+    trimmed last, and the OTA is checked once more as trimmed.
     """
     headroom = [corner for corner in corners if corner.name in HEADROOM_CORNERS]
     pair_gm_id = settings.pair_gm_id
@@ -583,13 +564,16 @@ def size(name, settings, corners, load, required_hz, dc_gain_min_db, headroom_mi
             raise SizingError(f"{name}: the tail has no headroom even with the pair at gm/ID {MAX_PAIR_GM_ID:g}")
 
     # Trim the fixed loads' finger width so that at tt the loads carry half the tail with the CMFB balanced. The
-    # pbias sink sits at a higher VDS than the bias diode and carries about a tenth more, which the whole-finger
+    # pbias sink sits at a higher VDS than the bias diode and carries about 13 % more, which the whole-finger
     # ratios cannot take out.
     typical = next(point for point in points if point.corner == "tt")
     fixed = devices["load"]
     scale = (typical.tail_a / 2 - typical.trim_a) / typical.fixed_a
     devices = {**devices, "load": fixed._replace(finger_um=snap(fixed.finger_um * scale))}
     points = predict(corners, vcm, ibias_a, devices, load, settings, miller_f)
+    slow = [point for point in points if point.corner in HEADROOM_CORNERS]
+    if not holds(points) or not all(point.tail_margin_v >= headroom_min_v + HEADROOM_MARGIN_V for point in slow):
+        raise SizingError(f"{name}: the OTA no longer meets its phase margins, gain or headroom once its fixed loads are trimmed")
     typical = next(point for point in points if point.corner == "tt")
     return Sized(name, devices, points, required_hz, settings.nulling_factor / typical.gm6, pair_gm_id, miller_f)
 

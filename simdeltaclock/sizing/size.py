@@ -189,13 +189,12 @@ def ota_tables(sized, spec, points):
 
 
 def response(sized):
-    """Each OTA's GBW at the geometric middle of its corners, in the loop, and its least DC gain as a ratio."""
-    middles, gains = [], []
+    """Each OTA's GBW in the loop at the geometric middle of its corners."""
+    middles = []
     for name in OTAS:
         speeds = [point.gbw_hz for point in sized[name].points]
         middles.append(math.sqrt(min(speeds) * max(speeds)))
-        gains.append(10 ** (min(point.dc_gain_db for point in sized[name].points) / 20))
-    return tuple(middles), tuple(gains)
+    return tuple(middles)
 
 
 def differences(old, new):
@@ -260,7 +259,7 @@ def size(spec=None, design=None, folder=RUNS, spec_path=SPEC):
         print(f"size: OTAs, pass {outer}", flush=True)
         sized_otas = size_otas(spec, current, corners)
         tables = ota_tables(sized_otas, spec, points)
-        middles, _ = response(sized_otas)
+        middles = response(sized_otas)
         for iteration in range(1, ITERATIONS + 1):
             range_load = min(range_load, stored(current["integrator1"]["rnext_ohm"]))
             print(f"size: integrators, pass {iteration}, range with {range_load / 1e3:.3f} kOhm", flush=True)
@@ -499,7 +498,7 @@ def ota_report(sizing):
 
 def loop_report(sizing):
     """The mapping with the OTAs' response, and the SNDR that the OTAs leave at every corner."""
-    middles, _ = response(sizing.otas)
+    middles = response(sizing.otas)
     mapped = sizing.mapped
     lines = [
         "",
@@ -549,7 +548,7 @@ def report_text(sizing):
                 f"  {integrator.index:<12}{resistor.path:<20}{resistor.coefficient:12.5f}{resistor.units:7d}"
                 f"{resistor.ohm / 1e3:10.3f}{resistor.error:+9.2%}{integrator.capacitor_f * 1e12:8.4f}{integrator.side_um:9.2f}"
             )
-    middles, _ = response(sizing.otas)
+    middles = response(sizing.otas)
     poles = loop_ota.closed_loop_poles(sizing.built, sizing.fs_hz, middles, None)
     lines += [
         f"  largest closed-loop pole of the sized loop with the OTAs at their middle GBW {ntf.largest(poles):.4f}",
