@@ -7,7 +7,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must point at the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all venv lut build netlists lock pytest signoff test clean
+.PHONY: all venv lut build netlists lock pytest signoff proof test clean
 
 all: venv build
 
@@ -44,7 +44,11 @@ signoff: build
 	signoff run signoff/modulator.toml
 	signoff run signoff/oscillator.toml
 
-test: build pytest signoff
+# predicted SNDR against the last sign-off run
+proof: venv
+	$(PYTHON) -m simdeltaclock proof-sndr
+
+test: build pytest signoff proof
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

@@ -29,7 +29,8 @@ R10    serious   The start-up bench needed 32k to 64k cycles per corner.        
                                                                                              row at tt and ss_hot
 R11    minor     The jitter loss from two decorrelated runs was negative in a third of       Loss computed within one run from the applied edge offsets     pending ``review:R11``
                  runs.
-R12    minor     The flip-flop and DAC inverter add 0.1 to 0.3 ns to the Ts/2 delay.         Delay taken from the extracted netlist                         pending ``review:R12``
+R12    minor     The flip-flop and DAC inverter add 0.1 to 0.3 ns to the Ts/2 delay.         Delay taken from the extracted netlist                         ``simdeltaclock logic`` on the schematic (``doc/loop.rst``);
+                                                                                                                                                    the extracted delay pending ``review:R12``
 R13    minor     Lee's criterion costs about 2.7 dB of SQNR.                                 (1 - z^-1)^2 by default, bounded NTF as an option              ``tests/test_loop_ntf.py``
 R14    minor     rppd rises at hot and wcs, so resistor noise takes 62 % of the budget at    Noise budget at every corner                                   the budget table of ``simdeltaclock size``
                  ff_hot.                                                                                                                                    (``doc/sizing.rst``), ``tests/test_budget.py``

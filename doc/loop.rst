@@ -297,3 +297,24 @@ pi          -1.01 dBFS (33 equal bits)              -1.02 dBFS (x2 reaches 12.1)
 3 pi/2      -0.93 dBFS (33 equal bits)              -0.92 dBFS (33 equal bits)
 MSA         -1.01 dBFS                              -1.02 dBFS
 ==========  ======================================  ======================================
+
+Delay of the retiming and the DAC
+---------------------------------
+
+The DAC pulse does not start exactly Ts/2 after the sample. The retiming flip-flop, its output inverters and the DAC driver add a delay after the falling clock edge (``doc/design_review.rst``, finding R12). You can measure it with ``simdeltaclock logic``, which runs the retime bench (``templates/benches/retime.sp.j2``) at every corner: the clock buffer, both flip-flops and the DAC drivers of the modulator's netlist, with the kit's rppd loads of both integrators on the DAC nodes. The delay is taken from the clock's falling edge at vdd/2 to the crossing of (vrefp + vrefn) / 2 by dp and dn, and the k0 delay from the rising edge to the crossing by kp and kn, each the mean over every edge of a 64-bit pattern.
+
+The command then builds the loop from the resistors and capacitors of ``design/modulator.toml`` (``simdeltaclock.loop.delay.from_design``), scales every RC by the corner's measured ratio, and runs the stability check of ``simdeltaclock loop --check`` on it without and with the corner's DAC delay. The delayed loop starts the DAC pulse and the k0 pulse at Ts/2 plus the delay, keeps the k0 resistors' pulse height and keeps the end of the k0 pulse on the rising edge. The circuit ends the k0 pulse the k0 delay after the rising edge, so its k0 pulse is short of Ts/2 only by the difference of the two delays, at most 0.15 ns, while the model's is short by the whole DAC delay. The check is therefore the harder of the two.
+
+The table is from ``simdeltaclock logic`` on the design of this page's commit, with ideal OTAs. The SQNR is one run of 32768 points at a single phase.
+
+=======  =======  ======  =====  ============  ==========  =======  ==========
+Corner   RC       DAC ns  k0 ns  Largest pole  With delay  SQNR dB  With delay
+=======  =======  ======  =====  ============  ==========  =======  ==========
+tt       +0.0 %   0.44    0.37   0.9709        0.9713      70.77    70.93
+ss_hot   -17.3 %  0.67    0.56   0.9723        0.9733      71.79    70.55
+ss_cold  +19.7 %  0.73    0.58   0.9716        0.9721      68.96    69.86
+ff_hot   +23.2 %  0.32    0.28   0.9718        0.9720      69.06    69.29
+ff_cold  -19.6 %  0.30    0.26   0.9727        0.9732      70.70    70.37
+=======  =======  ======  =====  ============  ==========  =======  ==========
+
+The delay is 0.30 to 0.73 ns, 1 to 2.3 % of Ts, and moves the largest closed-loop pole by at most 0.0010. The SQNR of a single run moves by up to 1.2 dB either way, which is the spread between runs whose bit streams part, as in the agreement section above, and not a loss. The mapping therefore keeps the half-sample delay. The delay is measured on the schematic netlist, because the comparator, flip-flops and DAC are not laid out yet; the extracted netlist's delay waits for the layout.

@@ -7,7 +7,9 @@ integrator gives it (``doc/ota.rst``), scales each integrator's output so that i
 OTA's linear output range at every corner, maps the loop with each OTA's closed-loop response, chooses Rin = Rdac from
 the in-band noise budget, and sets every other resistor as a whole number of unit rppd segments. Each step depends on
 the others, so the command repeats them until the file stops changing (two passes of the OTAs on the committed
-design). You run it after a change of ``design/spec.toml``, and commit the file that it writes. A test regenerates
+design). Last, it sizes the comparator, the flip-flops, the clock buffer, the DAC drivers and the bias mirror by the
+rules of ``[modulator.logic]`` (``doc/modulator.rst``). You run it after a change of ``design/spec.toml``, and commit
+the file that it writes. A test regenerates
 the file and fails if the committed one differs. It takes about 2 to 2.5 minutes on 8 cores.
 
 The settings of the integrators are in ``[modulator.sizing]`` of ``design/spec.toml``, and those of each OTA in

@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from simdeltaclock.bench import fft, overload
+from simdeltaclock.config import load_spec
 from simdeltaclock.loop import behave, ct, ideal, ntf
 
 FS = 32e6
@@ -56,15 +57,15 @@ def behavioural_tones():
 
 
 @functools.cache
-def ideal_tones(step_ns):
+def ideal_tones(step_ns, solver=""):
     """SQNR, seconds and bits of the ideal model at each phase."""
     def one(phase):
-        run, seconds = timed(ideal.tone, LOOP, FS, POINTS, LEVEL_DBFS, TONE_BIN, phase=phase, step_ns=step_ns)
+        run, seconds = timed(ideal.tone, LOOP, FS, POINTS, LEVEL_DBFS, TONE_BIN, phase=phase, step_ns=step_ns, solver=solver)
         return fft.sndr(run.bits, FS, BW, TONE_BIN).sndr_db, seconds, run.bits
 
     results = []
     for phase, (sqnr, seconds, bits) in zip(PHASES, parallel(one, PHASES)):
-        print(f"  ideal model, {step_ns:g} ns step, phase {phase:.4f}: SQNR {sqnr:.2f} dB, "
+        print(f"  ideal model, {step_ns:g} ns step, solver '{solver}', phase {phase:.4f}: SQNR {sqnr:.2f} dB, "
               f"{seconds:.1f} s for {ideal.SETTLE} + {POINTS} cycles", flush=True)
         results.append((sqnr, seconds, bits))
     return results
@@ -125,4 +126,17 @@ def test_three_ns_step_against_half_ns():
     difference = coarse_mean - fine_mean
     print(f"  mean: {ideal.STEP_NS:g} ns {coarse_mean:.2f} dB, {FINE_STEP_NS:g} ns {fine_mean:.2f} dB, "
           f"difference {difference:+.2f} dB, limit {STEP_LIMIT_DB:g} dB", flush=True)
+    assert abs(difference) <= STEP_LIMIT_DB
+
+
+def test_sndr_bench_solver_at_three_ns_against_trapezoidal_at_half_ns():
+    solver = load_spec()["benches"]["sndr"]["solver"]
+    print(f"ideal model with the sndr bench's solver '{solver}' at {ideal.STEP_NS:g} ns against trap at {FINE_STEP_NS:g} ns", flush=True)
+    coarse = ideal_tones(ideal.STEP_NS, solver)
+    fine = ideal_tones(FINE_STEP_NS)
+    for phase, first, second in zip(PHASES, coarse, fine):
+        print(f"  phase {phase:.4f}: bench solver {first[0]:.2f} dB in {first[1]:.1f} s, trap {second[0]:.2f} dB, "
+              f"{differing(first[2], second[2])}", flush=True)
+    difference = float(np.mean([sqnr for sqnr, _, _ in coarse]) - np.mean([sqnr for sqnr, _, _ in fine]))
+    print(f"  mean difference {difference:+.2f} dB, limit {STEP_LIMIT_DB:g} dB", flush=True)
     assert abs(difference) <= STEP_LIMIT_DB

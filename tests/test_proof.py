@@ -177,3 +177,40 @@ def test_real_predictions_hold(rows, figure):
         f"{record.name} predicted {record.predicted:.4g}, measured {record.measured:.4g}, error {record.error:+.4f}"
         for record in verdict.misses
     )
+
+
+# the SNDR proof's reader and limit
+
+def signoff_folder(tmp_path, lines):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "report.json").write_text("{}")
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+    return tmp_path
+
+
+def test_signed_off_sndr_is_read_at_its_corner(tmp_path):
+    print("the sndr figure at tt among the rows of a sign-off run", flush=True)
+    folder = signoff_folder(tmp_path, ["peak_sndr,ss_hot,61.0,dB,schematic", "peak_sndr,tt,66.5,dB,schematic", "current,tt,360,uA,schematic"])
+    assert proof.signed_off_sndr(folder) == pytest.approx(66.5)
+
+
+@pytest.mark.parametrize("lines", [[], ["peak_sndr,tt,66.5,dB,schematic", "peak_sndr,tt,60.1,dB,schematic"], ["peak_sndr,tt,high,dB,schematic"],
+                                   ["peak_sndr,tt,nan,dB,schematic"]])
+def test_missing_or_garbled_sndr_figure_fails(tmp_path, lines):
+    print(f"a sign-off run whose values hold {lines}", flush=True)
+    with pytest.raises(proof.ProofError):
+        proof.signed_off_sndr(signoff_folder(tmp_path, lines))
+
+
+def test_sign_off_run_without_its_report_fails(tmp_path):
+    print("values of a sign-off run without report.json", flush=True)
+    folder = signoff_folder(tmp_path, ["peak_sndr,tt,66.5,dB,schematic"])
+    (folder / "report.json").unlink()
+    with pytest.raises(proof.ProofError):
+        proof.signed_off_sndr(folder)
+
+
+@pytest.mark.parametrize("predicted, measured, holds", [(69.0, 66.0, True), (69.1, 66.0, False), (63.0, 66.0, True), (62.9, 66.0, False)])
+def test_sndr_limit_in_both_directions(predicted, measured, holds):
+    print(f"predicted {predicted} dB against {measured} dB and the 3 dB limit", flush=True)
+    assert proof.sndr_agreement(predicted, measured).holds is holds

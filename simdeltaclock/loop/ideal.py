@@ -1,6 +1,7 @@
 """Ideal ngspice model of the loop"""
 
 import math
+import re
 from pathlib import Path
 from typing import NamedTuple
 
@@ -68,12 +69,15 @@ def currents(ct, a, k0):
     return terms
 
 
-def render(ct, fs_hz, cycles, source, folder, *, step_ns=STEP_NS, drive="loop", levels=(-1.0, 1.0), initial=1, a=None, k0=None):
+def render(ct, fs_hz, cycles, source, folder, *, step_ns=STEP_NS, drive="loop", levels=(-1.0, 1.0), initial=1, a=None, k0=None,
+           solver=""):
     """Write the deck for cycles clock periods into folder and return its path."""
     if not 0 < ct.eld < 1:
         raise ValueError(f"the ideal model retimes on the falling clock edge, so it needs 0 < eld < 1, not {ct.eld:g}")
     if not step_ns > 0:
         raise ValueError(f"step_ns = {step_ns!r} must be above 0")
+    if not re.fullmatch(r"(\s*[a-z]+=[\w.+-]+)*\s*", solver):
+        raise ValueError(f"solver = {solver!r} must be ngspice options of the form name=value")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     a = ct.a if a is None else np.asarray(a, dtype=float)
@@ -97,6 +101,7 @@ def render(ct, fs_hz, cycles, source, folder, *, step_ns=STEP_NS, drive="loop", 
         record=RECORD,
         pi=math.pi,
         log10=math.log(10),
+        solver=solver,
     )
     deck = folder / "ideal_loop.sp"
     deck.write_text(text)
@@ -192,15 +197,16 @@ def folder_for(name, folder):
     return Path(folder) if folder is not None else BUILD / name
 
 
-def tone(ct, fs_hz, cycles, level_dbfs, tone_bin, *, settle=SETTLE, phase=0.0, step_ns=STEP_NS, folder=None):
+def tone(ct, fs_hz, cycles, level_dbfs, tone_bin, *, settle=SETTLE, phase=0.0, step_ns=STEP_NS, folder=None, solver=""):
     """Run of cycles samples after settle cycles, for a sine of level_dbfs at tone_bin * fs / cycles.
 
     As in behave.tone, the phase is the tone's at t = 0, the start of the settling cycles.
     """
     frequency = tone_bin * fs_hz / cycles
     source = Source("tone", amplitude=10 ** (level_dbfs / 20), frequency_hz=frequency, phase=phase)
-    name = f"tone_{level_dbfs:g}dBFS_bin{tone_bin}_{cycles}_phase{phase:.4f}_{step_ns:g}ns"
-    trace = simulate(ct, fs_hz, settle + cycles, source, folder_for(name, folder), step_ns=step_ns)
+    label = "_" + re.sub(r"\W+", "_", solver.strip()) if solver.strip() else ""
+    name = f"tone_{level_dbfs:g}dBFS_bin{tone_bin}_{cycles}_phase{phase:.4f}_{step_ns:g}ns{label}"
+    trace = simulate(ct, fs_hz, settle + cycles, source, folder_for(name, folder), step_ns=step_ns, solver=solver)
     bits, states, peaks = per_cycle(trace, fs_hz, settle, cycles)
     return Run(bits, states, peaks, np.full(cycles, float(level_dbfs)), np.zeros(cycles))
 

@@ -9,8 +9,25 @@ import jinja2
 from simdeltaclock.config import ROOT, load_design, load_spec
 
 # cells and benches: the template each is rendered from, and the integrator it belongs to
-CELLS = {"ota1": ("ota", 1), "ota2": ("ota", 2)}
-BENCHES = {"ota1": ("ota", 1), "ota2": ("ota", 2), "ota1_dc": ("ota_dc", 1), "ota2_dc": ("ota_dc", 2)}
+CELLS = {
+    "ota1": ("ota", 1),
+    "ota2": ("ota", 2),
+    "integrator1": ("integrator", 1),
+    "integrator2": ("integrator", 2),
+    "clock": ("clock", None),
+    "comparator": ("comparator", None),
+    "retime": ("retime", None),
+    "dac": ("dac", None),
+    "bias": ("bias", None),
+    "modulator": ("modulator", None),
+}
+# cells that hold others, with the cells that each file must also define, leaves first
+HOLDS = {
+    "integrator1": ("ota1",),
+    "integrator2": ("ota2",),
+    "modulator": ("ota1", "ota2", "integrator1", "integrator2", "clock", "comparator", "retime", "dac", "bias"),
+}
+BENCHES = {"ota1": ("ota", 1), "ota2": ("ota", 2), "ota1_dc": ("ota_dc", 1), "ota2_dc": ("ota_dc", 2), "sndr": ("sndr", None)}
 
 
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim")
@@ -22,7 +39,8 @@ class NetlistError(ValueError):
 
 
 def check_devices(text):
-    """Raise unless every element of every subcircuit is a kit device."""
+    """Raise unless every element of every subcircuit is a kit device or a subcircuit of the same text."""
+    defined = {line.split()[1].lower() for line in text.splitlines() if line.lower().startswith(".subckt ") and len(line.split()) > 1}
     inside = False
     count = 0
     for number, line in enumerate(text.splitlines(), start=1):
@@ -43,6 +61,8 @@ def check_devices(text):
 
         # take the model as the last word that is not a parameter
         model = next((word for word in reversed(words[1:]) if "=" not in word), "")
+        if keyword.startswith("x") and model.lower() in defined and "=" not in line:
+            continue
         if not keyword.startswith("x") or model not in KIT_DEVICES:
             raise NetlistError(f"line {number}: '{line.strip()}' is not one of {', '.join(KIT_DEVICES)}")
         count += 1
@@ -77,7 +97,39 @@ def stage(design, index):
     return {"resistors": resistors, "rdc_ohm": round(DC_FEEDBACK * vground), **found}
 
 
-def context(spec, design, index=None):
+# The kit's rppd adds a head resistance of this many ohm um at each end (its rzspec). A string of n unit
+# segments holds 2 n heads, so one device of the string's resistance is longer than n units.
+RPPD_HEAD_OHM_UM = 35.0
+
+
+def string_length(units, unit):
+    """Length of one rppd with the resistance of units unit segments in series."""
+    if units != int(units) or units < 1:
+        raise ValueError(f"{units!r} unit segments is not a whole number of at least 1")
+    head = 2 * RPPD_HEAD_OHM_UM / unit["w_um"]
+    body = unit["ohm"] - head
+    if not body > 0:
+        raise ValueError(f"unit segment of {unit['ohm']} ohm is not above its heads' {head:g} ohm")
+    return unit["l_um"] * (units * unit["ohm"] - head) / body
+
+
+def integrator(design, index):
+    """Ports, resistor paths (name, units, source net without its side, length) and capacitor of integrator index."""
+    table = design[f"integrator{index}"]
+    if index == 1:
+        paths = [("in", table["rin_units"], "in"), ("dac", table["rdac_units"], "d")]
+        side_um = table["c1_side_um"]
+    else:
+        paths = [("c", table["rc_units"], "in"), ("dac", table["rdac_units"], "d"), ("k0a", table["rk0_units"], "d"),
+                 ("k0b", table["rk0_units"], "k")]
+        side_um = table["c2_side_um"]
+    unit = design["resistor"]
+    paths = [{"name": name, "units": units, "source": source, "length_um": string_length(units, unit)} for name, units, source in paths]
+    ports = ["inp", "inn", "dp", "dn"] + (["kp", "kn"] if index == 2 else []) + ["outp", "outn", "vcm", "ibias", "vdd", "vss"]
+    return {"paths": paths, "side_um": side_um, "ports": ports, "resistor_unit": unit}
+
+
+def context(spec, design, index=None, kind="ota"):
     """Template variables; with an integrator index, also that OTA as ota, its cell name and its network."""
     devices = spec["devices"]
     values = {
@@ -88,19 +140,31 @@ def context(spec, design, index=None):
         **design,
     }
     if index is not None:
-        values |= {"cell": f"ota{index}", "ota": design[f"ota{index}"], "stage": stage(design, index)}
+        values |= {"cell": f"ota{index}", "ota": design[f"ota{index}"], "stage": stage(design, index), "index": index}
+        if kind == "integrator":
+            values |= integrator(design, index)
+    if kind == "sndr":
+        from simdeltaclock.bench import sndr
+
+        values |= sndr.context(spec, design)
     return values
 
 
-def render(kind, name, spec=None, design=None, root=ROOT):
-    """A cell (ota1, ota2) or a bench (ota1, ota2, ota1_dc, ota2_dc) as text."""
-    spec = spec or load_spec()
-    design = design or load_design()
+def template_text(kind, name, spec, design, root=ROOT):
+    """One template rendered alone, without the cells that it holds."""
     known = CELLS if kind == "cells" else BENCHES
     if name not in known:
         raise KeyError(f"no {kind} named '{name}' (known: {', '.join(known)})")
     template, index = known[name]
-    return environment(root).get_template(f"{kind}/{template}.sp.j2").render(**context(spec, design, index))
+    return environment(root).get_template(f"{kind}/{template}.sp.j2").render(**context(spec, design, index, template))
+
+
+def render(kind, name, spec=None, design=None, root=ROOT):
+    """A cell or a bench as text; a cell that holds others comes with them, leaves first."""
+    spec = spec or load_spec()
+    design = design or load_design()
+    texts = [template_text(kind, held, spec, design, root) for held in HOLDS.get(name, ()) if kind == "cells"]
+    return "\n".join(texts + [template_text(kind, name, spec, design, root)])
 
 
 def build(root=ROOT, spec=None, design=None):

@@ -14,7 +14,7 @@ RUNS = ROOT / "build" / "runs" / "proof"
 GM_TOLERANCE = 0.10
 GBW_TOLERANCE = 0.15
 NOISE_TOLERANCE_DB = 1.5
-KINDS = ("relative", "db")
+KINDS = ("relative", "db", "difference")
 
 # only the first OTA's noise is held to its tolerance, the second's is reported
 NOISE_HELD = ("ota1",)
@@ -82,6 +82,8 @@ def agree(name, predicted, measured, tolerance, kind):
         error = predicted / measured - 1
     elif kind == "db":
         error = 20 * math.log10(predicted / measured)
+    elif kind == "difference":
+        error = predicted - measured
     else:
         raise ProofError(f"{name}: unknown kind '{kind}' (known: {', '.join(KINDS)})")
     return Agreement(name, kind, float(predicted), float(measured), float(tolerance), float(error), abs(error) <= tolerance)
@@ -233,3 +235,60 @@ def compare(cells=("ota1", "ota2"), folder=RUNS, spec=None, design=None, limits=
 def held(rows):
     """The agreements that the tolerances hold."""
     return [row.agreement for row in rows if row.held]
+
+
+# SNDR of the modulator: the behavioural loop with both OTAs as predicted, against the last sign-off run
+
+SNDR_TOLERANCE_DB = 3.0
+SIGNOFF = ROOT / "build" / "signoff" / "modulator"
+
+
+def sndr_prediction(spec, design, corner="tt"):
+    """Behavioural SQNR at the sndr bench's level, tone, record and settling, with the loop that the design file
+    builds at the corner's RC and each OTA's predicted DC gain and GBW in the loop at that corner."""
+    from simdeltaclock.bench import fft, sndr
+    from simdeltaclock.loop import behave, delay, report
+
+    modulator = spec["modulator"]
+    fs_hz, bw_hz = float(modulator["fs_hz"]), float(modulator["bw_hz"])
+    bench = sndr.context(spec, design)["sndr"]
+    loop = delay.from_design(report.build(spec, ROOT / "design" / "spec.toml").loops[modulator["stf"]], design, fs_hz)
+    unit = design["resistor"]
+    values = passives.measure(list(size.corner_temperatures()), unit["w_um"], unit["l_um"], folder=RUNS / "sndr" / "passives")
+    corners = size.ota_corners(values)
+    points = [next(point for point in predict(spec, design, cell, corners) if point.corner == corner) for cell in ("ota1", "ota2")]
+    gains = [10 ** (point.dc_gain_db / 20) for point in points]
+    gbws = [point.gbw_hz for point in points]
+    run = behave.tone(loop, fs_hz, bench["cycles"], float(bench["level_dbfs"]), bench["tone_bin"], settle=bench["settle_cycles"],
+                      rc_scale=values[corner].rc_ratio, dc_gain=gains, gbw_hz=gbws)
+    return fft.sndr(run.bits, fs_hz, bw_hz, bench["tone_bin"]).sndr_db, points
+
+
+def signed_off_sndr(folder=SIGNOFF, corner="tt", row="peak_sndr"):
+    """The row's sndr figure at one corner from spec/values.csv of a sign-off run, whose report.json must be beside it."""
+    import csv
+
+    folder = Path(folder)
+    values = folder / "spec" / "values.csv"
+    for path in (folder / "report.json", values):
+        if not path.is_file():
+            raise ProofError(f"{path} not found; run 'signoff run signoff/modulator.toml' first")
+    with values.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ProofError(f"{values}: no row, where and value columns")
+        found = [entry["value"] for entry in reader if entry["row"] == row and entry["where"] == corner]
+    if len(found) != 1:
+        raise ProofError(f"{values}: {len(found)} values of {row} at {corner}, expected one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ProofError(f"{values}: {row} at {corner} is {found[0]!r}, not a number") from None
+    if not math.isfinite(value):
+        raise ProofError(f"{values}: {row} at {corner} is not finite")
+    return value
+
+
+def sndr_agreement(predicted_db, measured_db):
+    """The predicted SNDR against the signed-off one, in dB."""
+    return agree("SNDR", predicted_db, measured_db, SNDR_TOLERANCE_DB, "difference")

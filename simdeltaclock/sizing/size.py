@@ -11,7 +11,7 @@ from simdeltaclock.bench import fft
 from simdeltaclock.config import ROOT, SpecError, load_design, load_spec, need, number, read_toml
 from simdeltaclock.loop import behave, ct, ntf, report
 from simdeltaclock.loop import ota as loop_ota
-from simdeltaclock.sizing import budget, integrators, linear_range, ota, ota_noise, passives, scaling
+from simdeltaclock.sizing import budget, integrators, linear_range, logic, ota, ota_noise, passives, scaling
 
 DESIGN = ROOT / "design" / "modulator.toml"
 SPEC = ROOT / "design" / "spec.toml"
@@ -66,6 +66,7 @@ class Sizing(NamedTuple):
     fs_hz: float
     range_load_ohm: float
     dc_gain_min_db: float
+    logic: dict
 
 
 def read_settings(spec):
@@ -315,10 +316,15 @@ def size(spec=None, design=None, folder=RUNS, spec_path=SPEC):
     corner_sndr = {corner: fault[0].table[1, corner].normal_db for corner in table}
     print("size: behavioural SQNR of the ideal loop at every corner", flush=True)
     ideal_sndr = {name: loop_ota.sndr(scaled, fs_hz, bw_hz, entry[0], None, None, cycles=CORNER_CYCLES) for name, entry in table.items()}
+
+    # comparator, flip-flops, clock buffer, DAC drivers and bias mirror, the drivers for the lowest rppd
+    print("size: comparator, flip-flops, DAC drivers and bias by rule", flush=True)
+    lowest = min(value.resistance_ratio for value in values.values())
+    cells = logic.size(spec, {**design, **current, **tables}, lowest, folder=folder / "logic")
     return Sizing(
         settings, loop, scaled, built, values, ranges, noise, scaled_states, unit_ohm, units,
         resistor_corner, sized, budgets, full_scale_v, iteration, sqnr_db, sized_otas, tables, mapped,
-        corner_sndr, ideal_sndr, fault, fs_hz, range_load, float(modulator["ota"]["dc_gain_min_db"]),
+        corner_sndr, ideal_sndr, fault, fs_hz, range_load, float(modulator["ota"]["dc_gain_min_db"]), cells,
     )
 
 
@@ -446,7 +452,7 @@ def design_tables(sizing):
     """The design file's tables: both OTAs, the resistor unit and both integrators."""
     resistor = {"w_um": sizing.settings.resistor_w_um, "l_um": sizing.settings.resistor_l_um, "ohm": sizing.unit_ohm}
     tables = integrator_tables(sizing.integrators, sizing.settings, sizing.scaling.factors, sizing.range_load_ohm)
-    return {**sizing.tables, "resistor": resistor, **tables}
+    return {**sizing.tables, "resistor": resistor, **tables, **sizing.logic}
 
 
 def design_text(sizing):

@@ -73,6 +73,10 @@ aend [r_end s_end] [dac_end held_end] levels
 .model flop d_dff(clk_delay={{ "%g" | format(delay.edge) }} set_delay={{ "%g" | format(delay.edge) }} reset_delay={{ "%g" | format(delay.edge) }} ic={{ initial }} rise_delay={{ "%g" | format(delay.edge) }} fall_delay={{ "%g" | format(delay.edge) }})
 .model levels dac_bridge(out_low={{ "%g" | format(levels[0]) }} out_high={{ "%g" | format(levels[1]) }} out_undef=0 t_rise={{ "%g" | format(delay.edge) }} t_fall={{ "%g" | format(delay.edge) }})
 
+{%- if solver %}
+* solver settings of the transient
+.option {{ solver }}
+{% endif %}
 .control
 save {{ saved | join(" ") }}
 tran {{ step_ns }}n {{ "%.12e" | format(cycles / fs_hz) }} 0 {{ step_ns }}n uic

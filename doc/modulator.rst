@@ -1,0 +1,151 @@
+Modulator cells and the sndr bench
+==================================
+
+The modulator is one netlist of nine cells, each rendered from a Jinja2 template in ``templates/cells/`` with the sizes of ``design/modulator.toml``. ``simdeltaclock build`` writes every cell to ``build/netlist/CELL.spice``, and ``build/netlist/modulator.spice`` holds the top cell with every cell that it holds. Every element of a cell is one of the kit's devices (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim); the build fails on any other. This page describes the cells, the checks of the comparator and the flip-flops, and the sndr bench that signs off the modulator's schematic at five corners. The modulator is not laid out yet.
+
+Ports
+-----
+
+=============  =========  ==========================================================
+Port           Direction  Description
+=============  =========  ==========================================================
+inp, inn       input      differential analog input, common mode at vcm
+clk            input      32 MHz clock, CMOS levels
+out            output     bit stream, high for +1, valid from the falling edge of clk
+vrefp, vrefn   input      DAC reference levels, 0.9 V and 0.3 V
+vcm            input      common-mode reference, 0.6 V
+ibias          input      bias current, 10 uA sunk into the block
+vdd, vss       supply     1.08 to 1.32 V, and vss taps the substrate
+=============  =========  ==========================================================
+
+Cells
+-----
+
+=============  ===============================================================================  ============  =======
+Cell           Contents                                                                         Template      Fingers
+=============  ===============================================================================  ============  =======
+ota1, ota2     two-stage Miller OTA with CMFB (``doc/ota.rst``)                                  ota           38, 40
+integrator1    ota1, Rin and Rdac into each virtual ground, a cap_cmim C1 on each side           integrator    0
+integrator2    ota2, Rc, Rdac and two k0 resistors into each virtual ground, C2 on each side     integrator    0
+clock          two inverters: clk to ckb and ck                                                 clock         4
+comparator     StrongARM latch on the rising edge of ck, two buffers, NOR SR latch              comparator    23
+retime         TSPC flip-flop on ckb for the DAC, TSPC flip-flop on ck for the k0 pulse,        retime        24
+               and inverters for r, rb and sb
+dac            four inverters from vrefp and vrefn                                              dac           8
+bias           NMOS on the first OTA's ibias and a PMOS mirror into the second OTA's ibias      bias          3
+modulator      the top cell                                                                     modulator     0
+=============  ===============================================================================  ============  =======
+
+The fingers are those of the schematic, from ``simdeltaclock logic``. Each finger is one transistor after extraction. The OTAs extract to 40 and 42 transistors (``doc/ota.rst``) and the other cells hold 62 fingers, so the whole modulator will extract to about 144 transistors, over the budget of 130 of the plan. This stays open in ``signoff/pending`` under ``review:T5``.
+
+How the cells are wired
+-----------------------
+
+The comparator compares x2p with x2n, the second integrator's outputs, and sets q when x2p is higher. Its inverse qb is the data of the retiming flip-flop, which is clocked by ckb and so takes it on the falling edge of clk. The flip-flop's output is the retimed bit r, which drives out, and rb is its inverse. The second flip-flop takes rb on the next rising edge of ck and gives s, the re-sampled bit, and sb is its inverse. The DAC drivers turn them into levels of vrefp and vrefn:
+
+======  ==========  ==================================================  =======================================
+Node    Driven by   Level while the bit is high                         Resistors
+======  ==========  ==================================================  =======================================
+dp      r           vrefn                                               Rdac of both integrators, k0a, p side
+dn      rb          vrefp                                               Rdac of both integrators, k0a, n side
+kp      sb          vrefp while s is high                               k0b, p side
+kn      s           vrefn while s is high                               k0b, n side
+======  ==========  ==================================================  =======================================
+
+Each integrator is inverting on each side and takes its resistors into the OTA's inp on the p side, with the capacitor from there to outn. The differential outputs therefore follow x1' = (u - 0.6 V r) / (R C) and x2' = x1 / (Rc C2) - 0.6 V r / (Rdac C2) + 0.6 V (s - r) / (Rk0 C2) in the loop's sense, as ``templates/benches/ideal_loop.sp.j2`` models them. The k0 resistors carry s - r, which is non-zero only from the falling edge to the next rising edge.
+
+Sizing by rule
+--------------
+
+``simdeltaclock size`` sizes the OTAs and integrators (``doc/sizing.rst``) and then the other cells by the rules of ``[modulator.logic]`` in ``design/spec.toml``:
+
+===================  ======  ====================================================================================
+Field                Design  Meaning
+===================  ======  ====================================================================================
+l_um                 0.13    length of every logic device
+n_um, p_um           1, 2    unit NMOS and PMOS width of the gates, the flip-flops and the latch
+clock_drive          2       the second clock inverter in units
+comparator_pair_um   4       width of each input device of the StrongARM latch
+comparator_tail_um   4       width of its clocked tail
+comparator_cross_um  2       width of its cross-coupled devices, NMOS and PMOS
+comparator_reset_um  1       width of its four reset devices
+dac_drop_share       0.02    largest drop across a DAC driver, as a share of the half swing (vrefp - vrefn) / 2
+finger_max_um        20      widest finger
+===================  ======  ====================================================================================
+
+The DAC drivers are sized from their on-resistance. The tool runs an operating point of each driver at ss_hot and ss_cold, with the gate at vdd and 10 mV across the channel, at the width that it asks for, three times over, because the kit's threshold depends on the width. A node of the DAC carries the DAC resistors of both integrators and one k0 resistor, 12.7 uA at the lowest rppd of the five corners, and the driver must drop at most 2 % of 0.3 V there. The width is 10 % above the least that meets it. This drop lowers every DAC level by the same share, which scales the feedback of a one-bit loop as a whole; the loop's noise shaping does not change, and the full scale moves by under 2 %. The k nodes carry a third of that current, so the two k0 resistors of a side differ by about 1.3 % of the k0 pulse.
+
+The bias NMOS is a copy of the first OTA's bias device, so it carries the same 10 uA, and the PMOS pair takes the first OTA's pbias length and current density.
+
+Each resistor of an integrator is a string of unit rppd segments in the plan's layout. The schematic draws it as one rppd of the string's resistance: its length adds, for every extra segment, the two heads of 35 ohm um each that the kit's model gives a segment's ends (``netlist.string_length``). ``tests/test_netlist.py`` compares one such rppd with 35 segments in series: +0.00 % at tt, +0.02 % at ss_hot and -0.25 % at ff_cold, where the heads' temperature coefficient differs from the body's.
+
+Comparator
+----------
+
+The comparator is a StrongARM latch: an NMOS pair on a clocked tail, cross-coupled NMOS and PMOS, and four PMOS that reset both outputs and both drains of the pair while ck is low. The first netlist drove a NAND SR latch straight from the latch's outputs, as the plan has it. Its comparator bench found it stuck: alternating inputs of 1 mV and 5 mV gave the same decision every cycle at tt. The SR latch loads the two outputs of the StrongARM latch unequally, by its own state, which gave more than 5 mV of hysteresis. Without the SR latch, the StrongARM latch alone took every 1 mV decision right. The latch's outputs now go through two inverters, whose load does not depend on the SR latch's state, into a NOR SR latch, which takes active-high set and reset. This costs four devices.
+
+Checks of the comparator and the flip-flops
+-------------------------------------------
+
+You run both checks with ``simdeltaclock logic``, and ``tests/test_logic.py`` runs them at every corner:
+
+- The comparator bench drives the clock buffer and the comparator with inputs 1 mV apart about vcm, in alternating sense for 32 cycles, so that every decision flips the latch against the previous one. Every decision must be right, and the latch's output must cross vdd/2 within half a period less 1 ns after the clock's rising edge crosses vdd/2. The 1 ns is the setup time that the retime bench gives the flip-flop.
+- The retime bench drives the clock buffer, both flip-flops and the DAC drivers on their rppd loads with the first 64 bits of the 7-bit maximal-length sequence, each settled 1 ns before its falling edge. Every retimed and re-sampled bit must be right, and every DAC node must sit within 2 % of the half swing of its reference while its bit is held.
+
+Both benches run at reltol 5e-4. At the default 1e-3, ngspice's own tolerance on the latch's nodes is about as large as the 1 mV input.
+
+The table is from ``simdeltaclock logic`` on the design of this page's commit:
+
+==========  =========  ================  =================  ================  ==============  ============
+Corner      Decisions  Comparator        Resolve            Flip-flop errors  DAC level       DAC delay
+                       errors            (limit 14.62 ns)   (r, s)            (limit 6.0 mV)  (k0 delay)
+==========  =========  ================  =================  ================  ==============  ============
+tt          32         0                 0.54 ns            0, 0              3.98 mV         0.44 (0.37) ns
+ss_hot      32         0                 0.78 ns            0, 0              5.18 mV         0.67 (0.56) ns
+ss_cold     32         0                 1.26 ns            0, 0              4.26 mV         0.73 (0.58) ns
+ff_hot      32         0                 0.35 ns            0, 0              2.96 mV         0.32 (0.28) ns
+ff_cold     32         0                 0.40 ns            0, 0              3.55 mV         0.30 (0.26) ns
+==========  =========  ================  =================  ================  ==============  ============
+
+``tests/test_logic.py`` also compares the DAC drop that the drivers' on-resistance predicts with the retime bench's at ss_cold. The delays enter the loop check of ``doc/loop.rst``.
+
+The sndr bench
+--------------
+
+The sndr bench (``templates/benches/sndr.sp.j2``, settings in ``[benches.sndr]`` of ``design/spec.toml``) drives the modulator with a differential sine of -6 dBFS, 0.150 V peak on each side about vcm, at bin 13 of 8192 points (50.8 kHz), which is prime and coherent over the record. It runs 512 settling cycles and then records 8192 cycles. The clock is a pulse with 0.1 ns edges that rises at the middle of each period and falls at its end. The references, vcm and the 10 uA into ibias come from ideal sources of the bench.
+
+The deck prints these figures, and ``simdeltaclock.bench.fft`` reads the bit stream that it writes with ``wrdata`` as its post script:
+
+=============  ====================================================================================================
+Figure         How it is made
+=============  ====================================================================================================
+sndr_db        coherent FFT of the bit stream with its mean removed and a Hann window, from bin 3 to 250 kHz
+offset         mean of the bit stream, in units of full scale; offset_mv is the same in mV of differential input
+current_ua     mean current into vdd, plus the mean magnitude of the current in vrefp, vrefn and vcm, plus the 10 uA
+               of the ideal bias source
+swing1_v       peak of \|x1p - x1n\|, the first integrator's differential output, over the record
+swing2_v       peak of \|x2p - x2n\|, the second integrator's
+=============  ====================================================================================================
+
+Each bit is sampled three quarters into its period, between the rising edge and the falling edge that retimes the next bit.
+
+There is no transient noise in the bench yet, so sndr_db is the SQNR plus the distortion of the circuit, not its SNDR. The noise of the resistors and the OTAs comes with the next release of the benches, and ``modulator:spec:peak_sndr`` stays in ``signoff/pending`` until then.
+
+Solver settings
+~~~~~~~~~~~~~~~
+
+The first runs of the bench failed: at the default settings ngspice cut its step to 3.75e-21 s and stopped, 10 to 100 us into the run, at every corner but one, and the operating point failed at ss_cold. These were tried on full runs of 8704 cycles at ss_hot, ss_cold and ff_hot, with the cells of this page:
+
+======================================================================  ================================================================
+Settings                                                                Result
+======================================================================  ================================================================
+default solver, 1e12 ohm from every node to ground                      step to nothing at 7, 18 and 32 us
+KLU, 1e15 ohm to ground                                                 operating point failed at ss_cold; step to nothing at 9 to 54 us
+KLU, 1e15 ohm, 1 pF from ibias to ground on the bench                   operating point failed at ss_cold; step to nothing at 42 us
+KLU, 1e15 ohm, ideal resistors in place of the rppd                     operating point failed at ss_cold; step to nothing at 54 us
+KLU, 1e12 ohm, reltol 5e-4                                              step to nothing at 87 and 96 us; ss_hot past 118 us when stopped
+KLU, 1e12 ohm, 10 kOhm between the bias source and ibias                step to nothing at 32 us at ss_hot
+KLU, 1e12 ohm, Gear integration                                         see the results below
+======================================================================  ================================================================
+
+Every failure named ibias, the first node in the matrix that no source holds, as the node that did not converge. The bench therefore ties every node to ground through 1e12 ohm (``.option rshunt``, 1 pA at 1 V against the 3 uA of a DAC resistor), solves with KLU, which solves the same equations as the default solver, and integrates with Gear's method. Gear's method took 73 time points a cycle where the trapezoidal rule took about 51, and a truncation-error tolerance of 25 in place of 7 (``trtol``) brings it back to 52 and cuts the Newton iterations by 21 %, on 200 cycles at tt whose current and swings agreed to three digits. The bench's solver settings are ``solver`` of ``[benches.sndr]``, and the ideal ngspice model of the loop was run with them at the 3 ns step against the trapezoidal rule at 0.5 ns: the mean SQNR over four phases differs by -0.38 dB against the 0.5 dB limit (``tests/test_agreement.py::test_sndr_bench_solver_at_three_ns_against_trapezoidal_at_half_ns``).

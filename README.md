@@ -2,7 +2,7 @@
 
 simdeltaclock sizes and builds a clocked continuous-time delta-sigma front end on IHP SG13G2 at 1.2 V. It turns `design/spec.toml` into sized devices, SPICE netlists, ngspice testbenches and Magic layouts for two blocks: a second-order CIFB modulator (one-bit quantizer, NRZ DAC, fs = 32 MHz, BW = 250 kHz) and the 32 MHz Pierce crystal oscillator that clocks it. Every figure must hold from 1.08 to 1.32 V and from -40 to 125 C.
 
-The loop synthesis, its continuous-time mapping, the behavioural loop and an ideal ngspice model that checks it are built, and so are the first cells, the fully differential OTAs of both integrators. The sizing tool builds the gm/ID tables, sizes both OTAs from them, scales the loop's states against each OTA's linear range at every corner, maps the loop with the OTAs' response and sizes the resistors and capacitors of both integrators from the noise budget. The rest of the modulator and the oscillator are still open, and `signoff/pending` lists every item that is not built or not met yet.
+The loop synthesis, its continuous-time mapping, the behavioural loop and an ideal ngspice model that checks it are built, and so is the modulator's netlist: both OTAs and integrators, the comparator, the retiming flip-flops, the DAC drivers, the clock buffer and the bias mirror, each rendered from a template with the sizes of `design/modulator.toml`. The sizing tool builds the gm/ID tables, sizes both OTAs from them, scales the loop's states against each OTA's linear range at every corner, maps the loop with the OTAs' response, sizes the resistors and capacitors of both integrators from the noise budget and sizes the digital cells by rule. The sndr bench signs off the modulator's schematic at five corners. Only the OTAs are laid out, the oscillator is still open, and `signoff/pending` lists every item that is not built or not met yet.
 
 ## Setting up
 
@@ -40,7 +40,9 @@ The Python packages are numpy, scipy, jinja2, pandas, matplotlib and pytest, all
 | `simdeltaclock size` | sizes both OTAs from the gm/ID tables, scales the loop against their linear range at every corner, sizes the integrators' resistors and capacitors from the noise budget, prints the sizing report and writes `design/modulator.toml` (`doc/sizing.rst`, `doc/ota.rst`) |
 | `simdeltaclock build` | writes `build/netlist/*.spice`, `build/benches/*.sp` and `build/gds/*.gds` |
 | `simdeltaclock headroom` | runs both OTAs' operating points at ss_cold and ss_hot and checks every tail and mirror |
-| `simdeltaclock cost --cell ota1` | times a transient of one integrator for 1000 cycles at 3 ns and 0.5 ns steps, the least of three runs, against the ideal ngspice model run beside it (`doc/budget.rst`) |
+| `simdeltaclock cost --cell ota1` | times a transient of one integrator for 1000 cycles at 3 ns and 0.5 ns steps, the least of three runs, against the ideal ngspice model run beside it; `--cell modulator` times the sndr bench on the whole modulator for 1024 cycles (`doc/budget.rst`) |
+| `simdeltaclock logic` | checks the comparator (1 mV resolved within half a period less the flip-flop's setup time) and both flip-flops (a 64-bit pattern at 32 MHz) at every corner, measures the delay from the falling clock edge to the DAC nodes, checks the loop with it and counts the modulator's transistors (`doc/modulator.rst`, `doc/loop.rst`) |
+| `simdeltaclock proof-sndr` | compares the behavioural SNDR of the loop with both OTAs as predicted against the sndr figure at tt of the last `signoff run` (`doc/proof.rst`) |
 
 Run them as `.venv/bin/python -m simdeltaclock COMMAND`. Every ngspice run of the tool sets `PDK=ihp-sg13g2`, uses the kit's `.spiceinit`, runs in its own folder with one thread and a fixed seed, and fails when its log holds an error line or a failed measure, whatever the exit code.
 
@@ -50,6 +52,7 @@ Run them as `.venv/bin/python -m simdeltaclock COMMAND`. Every ngspice run of th
 |---|---|
 | `doc/loop.rst` | the NTF, the CIFB and CT coefficients, the STF options and the RC values |
 | `doc/ota.rst` | both OTAs' topology, sizing and results |
+| `doc/modulator.rst` | the modulator's cells, their checks, the sndr bench and its results |
 | `doc/proof.rst` | the sizing's predicted gm, GBW and noise against ngspice |
 | `doc/sizing.rst` | the gm/ID tables, the state scaling, the integrator values and the noise budget |
 | `doc/layout.rst` | how the layouts are drawn |
