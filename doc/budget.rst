@@ -21,10 +21,28 @@ The ideal model took 0.44 and 0.47 s per 1000 cycles (least of three) in the two
 
 The cost still grows by about 0.9 s per extracted transistor for every 1000 cycles, 2.6 times the slope that the plan assumed (2.9 s plus 0.36 s per transistor). Redrawing the OTAs halved the first one's cost, because it now has 40 transistors instead of 73. A 0.5 ns maximum step costs about twice as much as 3 ns, because the 0.1 ns DAC edges already hold the step short around every edge.
 
-What this means for the modulator
----------------------------------
+The whole modulator
+-------------------
 
-At 0.9 s per transistor, the two OTAs alone cost about 78 s per 1000 cycles, and a modulator of 130 transistors would cost about 120 s. The five sndr runs of 8704 cycles would then take about 87 core-minutes, more than the whole 60-minute budget on 2 cores. Corners, cycles and seeds are never cut, so the cost per cycle must still come down before the modulator's benches are built. The levers left to measure with this bench are slower DAC edges in the testbench where the circuit allows, and the maximum step from the convergence run of the ideal model. This stays open as ``review:R8`` in ``signoff/pending``.
+``simdeltaclock cost --cell modulator`` runs the sndr bench (``doc/modulator.rst``) on the modulator's schematic netlist at tt for 1024 cycles without settling, with the bench's own solver settings, three times, and the ideal model after each. The schematic holds 110 MOS instances (140 fingers) and 16 rppd. These runs were made on this machine (8 cores) while five sndr runs of a sign-off ran beside them (load average 5 to 11):
+
+==================================  ============  ===========  ========================  ======================
+Netlist                             Transistors   Max step     Seconds per 1000 cycles   Ratio to ideal model
+==================================  ============  ===========  ========================  ======================
+modulator schematic, Gear           110           3 ns         219.5 (222.3, 229.9)      617
+==================================  ============  ===========  ========================  ======================
+
+The ideal model took 0.36 s per 1000 cycles (least of three). One sndr run of 8704 cycles therefore costs about 32 minutes of one core on a loaded machine; the five runs of the sign-off above took 32 to 36 minutes each, five at a time. Gear's method takes about 73 time points a cycle where the trapezoidal rule takes about 51, but the trapezoidal rule stopped every 10 to 100 us (``doc/modulator.rst``). Of the levers measured on 200 cycles at tt (Newton iterations set the cost; trtol and the step were tried with Gear, KLU with the trapezoidal rule):
+
+==========================================================  ===================  =================================================
+Setting                                                     Iterations           Kept
+==========================================================  ===================  =================================================
+KLU in place of the default solver                          same, 24 % faster    yes
+trtol 25 in place of 7 with Gear                            -21 %                no: the runs stopped sooner (4, 15 and 28 us)
+a 6 ns maximum step                                         -3 % time points     no
+==========================================================  ===================  =================================================
+
+The cost still grows with the device count, and the digital cells are 58 of the 110 instances. ``review:R8`` stays open.
 
 CI time
 -------

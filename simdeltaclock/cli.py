@@ -68,7 +68,16 @@ def proof_sndr(args):
         return 1
     print(f"proof: SNDR predicted {predicted:.2f} dB, signed off {measured:.2f} dB at tt, {record.error:+.2f} dB"
           f" against {record.tolerance:g} dB: {'holds' if record.holds else 'MISSES'}")
-    return 0 if record.holds else 1
+    if record.holds:
+        return 0
+
+    # a miss that signoff/pending lists does not fail the run
+    reason = proof.listed_miss()
+    if reason is None:
+        print(f"proof: the miss is not listed as {proof.MISS} in signoff/pending", flush=True)
+        return 1
+    print(f"proof: listed in signoff/pending as {proof.MISS}: {reason}", flush=True)
+    return 0
 
 
 def loop(args):

@@ -214,3 +214,14 @@ def test_sign_off_run_without_its_report_fails(tmp_path):
 def test_sndr_limit_in_both_directions(predicted, measured, holds):
     print(f"predicted {predicted} dB against {measured} dB and the 3 dB limit", flush=True)
     assert proof.sndr_agreement(predicted, measured).holds is holds
+
+
+def test_listed_miss_is_found(tmp_path):
+    print("the SNDR miss among the rows of a pending list", flush=True)
+    path = tmp_path / "pending"
+    path.write_text("# open items\nproof:modulator   the SNDR misses\nmiss:proof_sndr_tt   3.8 dB apart at tt\n")
+    assert proof.listed_miss(path) == "3.8 dB apart at tt"
+    path.write_text("# open items\nmiss:proof_sndr_ttx   another row\n")
+    assert proof.listed_miss(path) is None
+    with pytest.raises(proof.ProofError):
+        proof.listed_miss(tmp_path / "missing")

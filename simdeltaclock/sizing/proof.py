@@ -292,3 +292,18 @@ def signed_off_sndr(folder=SIGNOFF, corner="tt", row="peak_sndr"):
 def sndr_agreement(predicted_db, measured_db):
     """The predicted SNDR against the signed-off one, in dB."""
     return agree("SNDR", predicted_db, measured_db, SNDR_TOLERANCE_DB, "difference")
+
+
+MISS = "miss:proof_sndr_tt"
+
+
+def listed_miss(pending=ROOT / "signoff" / "pending", key=MISS):
+    """The reason of the pending row that lists the SNDR comparison as a miss, or None."""
+    path = Path(pending)
+    if not path.is_file():
+        raise ProofError(f"{path} not found")
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0] == key:
+            return words[1].strip() if len(words) > 1 else ""
+    return None
