@@ -149,3 +149,18 @@ KLU, 1e12 ohm, Gear integration                                         see the 
 ======================================================================  ================================================================
 
 Every failure named ibias, the first node in the matrix that no source holds, as the node that did not converge. The bench therefore ties every node to ground through 1e12 ohm (``.option rshunt``, 1 pA at 1 V against the 3 uA of a DAC resistor), solves with KLU, which solves the same equations as the default solver, and integrates with Gear's method. Gear's method took 73 time points a cycle where the trapezoidal rule took about 51, and a truncation-error tolerance of 25 in place of 7 (``trtol``) brings it back to 52 and cuts the Newton iterations by 21 %, on 200 cycles at tt whose current and swings agreed to three digits. The bench's solver settings are ``solver`` of ``[benches.sndr]``, and the ideal ngspice model of the loop was run with them at the 3 ns step against the trapezoidal rule at 0.5 ns: the mean SQNR over four phases differs by -0.38 dB against the 0.5 dB limit (``tests/test_agreement.py::test_sndr_bench_solver_at_three_ns_against_trapezoidal_at_half_ns``).
+
+The OTA tail fault
+------------------
+
+The sizing's behavioural sweep (``doc/loop.rst``) names the second OTA's tail cut to a quarter as the fault that costs most, at ff_hot. ``tests/faults/ota2_quarter_tail.patch`` cuts that tail in ``design/modulator.toml`` from four fingers of 3.93 um to one, ``signoff run`` rebuilds the netlists in a copy of the project (``simdeltaclock build --no-layout``) and runs the sndr bench at ff_hot, and the row ``peak_sndr_fault`` (at least 60 dB, ff_hot only) must fail. The fault ``ota2_quarter_tail`` of ``signoff/modulator.toml`` checks that it does.
+
+=================================================  ==============  ==================
+Figure at ff_hot                                   Sound design    Quarter tail
+=================================================  ==============  ==================
+behavioural SNDR of the sizing, with noise         66.50 dB        61.61 dB
+behavioural SQNR at the bench's tone and record    70.58 dB        63.21 dB
+sndr bench on the modulator's schematic            68.28 dB        35.14 dB
+=================================================  ==============  ==================
+
+The behavioural figures come from ``simdeltaclock size`` (the loop report) and from ``simdeltaclock.sizing.proof.sndr_prediction`` at ff_hot on the design file and on a copy with the patch applied; the prediction takes the quarter tail's lower GBW and DC gain, 29.1 MHz and 51.9 dB against 77.7 MHz and 54.0 dB. The bench figures are from a ``signoff run signoff/modulator.toml`` made while this page was written, on the netlists of this design with the sndr bench as a plain deck of the same solver settings (the sound design's from its spec check, the quarter tail's from its faults check). The transistor-level loop loses 33 dB where the behavioural loop loses 7: the small-signal model of the prediction does not see what a quarter of the first stage's current does to the second OTA in a running loop. The fault is caught, by a wide margin.
