@@ -40,7 +40,8 @@ R16    minor     ngspice 45 exits 0 after a failed measure and an OSDI load erro
 R17    minor     The flipped ELD sign stays bounded at 56 dB, so a bounded-run check         Pole check and SQNR floor together                             ``tests/test_stability.py``, fault
                  misses it.                                                                                                                                 ``eld_sign``
 R18    minor     The quarter-tail fault acts through GBW, so whether it is caught depends    Behavioural sweep of SNDR against GBW before the fault is      the sweep in ``simdeltaclock size`` (``doc/loop.rst``); the
-                 on the GBW margin.                                                          relied on                                                      fault itself pending ``review:R18``
+                 on the GBW margin.                                                          relied on                                                      fault ``ota2_quarter_tail`` on the row ``peak_sndr_fault``
+                                                                                                                                                            (``doc/modulator.rst``)
 =====  ========  ==========================================================================  =============================================================  ===========================================================
 
 Second review
@@ -112,11 +113,11 @@ A reading of the plan's revision after the first OTA found eight more cases. Eac
    * - T4
      - A quarter tail held to tt is caught at neither OTA, because it costs least there.
      - The patch cuts the tail of the OTA that the behavioural GBW sweep names, and the fault has its own row at the corner that the sweep names.
-     - The sweep names the second OTA at ff_hot (4.9 dB, ``doc/loop.rst``). The patch and the row are pending ``review:T4``.
+     - The sweep names the second OTA at ff_hot (4.9 dB, ``doc/loop.rst``). The fault ``ota2_quarter_tail`` cuts its tail and is held to the row ``peak_sndr_fault`` at ff_hot, where the sndr bench reads 35.1 dB against 68.3 dB for the sound design (``doc/modulator.rst``).
    * - T5
      - Two OTAs drawn like the first extract to 146 transistors, and the CI table came to about 70 minutes on 2 cores.
      - Both OTAs are redrawn with wide fingers toward 100 transistors for the modulator, and the steady bench is loaded by the clock buffer only. A measured time over 60 minutes on 2 cores becomes a ``budget:`` row.
-     - Both OTAs are redrawn and extract to 40 and 42 transistors, not 26 each, because the mirrors need whole fingers of one width (``doc/ota.rst``). The modulator's count and the CI table with its transient benches are pending ``review:T5``.
+     - Both OTAs are redrawn and extract to 40 and 42 transistors, not 26 each, because the mirrors need whole fingers of one width (``doc/ota.rst``). The other cells hold 62 fingers, so the modulator will extract to about 144 transistors (``doc/modulator.rst``), and the CI times with the sndr bench are in ``doc/budget.rst``; the count over 130 is pending ``review:T5``.
    * - T6
      - An overload ramp of 4096 cycles reads a lower swing peak than 8192 cycles do.
      - The ramp stays at 8192 cycles.

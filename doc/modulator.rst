@@ -131,10 +131,15 @@ Each bit is sampled three quarters into its period, between the rising edge and 
 
 There is no transient noise in the bench yet, so sndr_db is the SQNR plus the distortion of the circuit, not its SNDR. The noise of the resistors and the OTAs comes with the next release of the benches, and ``modulator:spec:peak_sndr`` stays in ``signoff/pending`` until then.
 
+How signoff runs it
+~~~~~~~~~~~~~~~~~~~
+
+``signoff/modulator.toml`` runs the bench as a command, ``simdeltaclock.bench.sndr_run``, once for each corner. The command takes ``build/benches/sndr.sp`` with the header and the cells that signoff hands over, runs it with ``simdeltaclock.spice.run``, computes the FFT of its bit stream with the tone bin of ``[benches.sndr]``, and prints the deck's figures, the FFT's and ``attempt``, the number of the run that finished. When ngspice stops a run with 'timestep too small' (see below), the command starts it again from t = 0, which takes the solver along other time points: the second attempt integrates with first-order Gear (``maxord=1``), the third with the bench's settings at a 2.9 ns maximum step and the fourth with both. It stops after four attempts, and fails on any other error. Each attempt took 23 to 36 minutes in the sign-off runs of this page, so the bench's ``minutes`` is 150.
+
 Solver settings
 ~~~~~~~~~~~~~~~
 
-The first runs of the bench failed: at the default settings ngspice cut its step to 3.75e-21 s and stopped, 10 to 100 us into the run, at every corner but one, and the operating point failed at ss_cold. These were tried on full runs of 8704 cycles at ss_hot, ss_cold and ff_hot, with the cells of this page:
+The first runs of the bench failed: ngspice cut its step to 3.75e-21 s and stopped 10 to 100 us into most runs, and the operating point failed at ss_cold. These were tried on full runs of 8704 cycles at ss_hot, ss_cold and ff_hot, or at all five corners, with the cells of this page; all but the last row had DAC drivers sized for a 1 % drop:
 
 ======================================================================  ================================================================
 Settings                                                                Result
@@ -145,10 +150,24 @@ KLU, 1e15 ohm, 1 pF from ibias to ground on the bench                   operatin
 KLU, 1e15 ohm, ideal resistors in place of the rppd                     operating point failed at ss_cold; step to nothing at 54 us
 KLU, 1e12 ohm, reltol 5e-4                                              step to nothing at 87 and 96 us; ss_hot past 118 us when stopped
 KLU, 1e12 ohm, 10 kOhm between the bias source and ibias                step to nothing at 32 us at ss_hot
-KLU, 1e12 ohm, Gear integration                                         see the results below
+KLU, 1e12 ohm, Gear integration                                         four corners finished; ss_cold stopped at 122 us
 ======================================================================  ================================================================
 
-Every failure named ibias, the first node in the matrix that no source holds, as the node that did not converge. The bench therefore ties every node to ground through 1e12 ohm (``.option rshunt``, 1 pA at 1 V against the 3 uA of a DAC resistor), solves with KLU, which solves the same equations as the default solver, and integrates with Gear's method. Gear's method took 73 time points a cycle where the trapezoidal rule took about 51, and a truncation-error tolerance of 25 in place of 7 (``trtol``) brings it back to 52 and cuts the Newton iterations by 21 %, on 200 cycles at tt whose current and swings agreed to three digits. The bench's solver settings are ``solver`` of ``[benches.sndr]``, and the ideal ngspice model of the loop was run with them at the 3 ns step against the trapezoidal rule at 0.5 ns: the mean SQNR over four phases differs by -0.38 dB against the 0.5 dB limit (``tests/test_agreement.py::test_sndr_bench_solver_at_three_ns_against_trapezoidal_at_half_ns``).
+Every failure named ibias, the first node in the matrix that no source holds (with the bias line, the node of the bias source), as the node that did not converge, and every one came within 1.3 ns of the start of a rising clock edge, while the comparator decides. A run of the first CI of this release stopped at ss_hot 1.39 us into the run, on the breakpoint where the clock starts to rise, from a quiet state after three steps of 3 ns; every later step, down to 3.75e-21 s, failed to converge. Such a stop repeats exactly when the deck is run again. Two stops of that CI (ss_hot at 1.39 us and tt at 25.3 us) were run again with one setting changed at a time:
+
+======================================  ============  ============
+Setting added to Gear                   ss_hot        tt
+======================================  ============  ============
+none                                    stops         stops
+itl4 = 50                               stops         not run
+maxord = 1 (first-order Gear)           runs on       runs on
+reltol = 5e-4                           runs on       runs on
+gmin = 1e-10                            runs on       runs on
+======================================  ============  ============
+
+A setting that moves the solver onto other time points passes a given stop, so one pass proves little, and the cause of the stops is not found. The bench therefore ties every node to ground through 1e12 ohm (``.option rshunt``, 1 pA at 1 V against the 3 uA of a DAC resistor), solves with KLU, which solves the same equations as the default solver, integrates with Gear's method at reltol 5e-4 and gmin 1e-10, and starts a stopped run again as above. Gear's method takes 73 time points a cycle where the trapezoidal rule takes about 51. A truncation-error tolerance of 25 in place of 7 (``trtol``) cut the Newton iterations by 21 % on 200 cycles at tt, with the current and swings the same to three digits, but runs with it stopped sooner (at 4, 15 and 28 us), so the bench keeps 7.
+
+The bench's solver settings are ``solver`` of ``[benches.sndr]``. The ideal ngspice model of the loop was run with them, and with first-order Gear added, at the 3 ns step against the trapezoidal rule at 0.5 ns, over four phases (``tests/test_agreement.py``): the mean SQNR differs by -0.39 dB and -0.23 dB against the 0.5 dB limit.
 
 The OTA tail fault
 ------------------

@@ -140,3 +140,15 @@ def test_sndr_bench_solver_at_three_ns_against_trapezoidal_at_half_ns():
     difference = float(np.mean([sqnr for sqnr, _, _ in coarse]) - np.mean([sqnr for sqnr, _, _ in fine]))
     print(f"  mean difference {difference:+.2f} dB, limit {STEP_LIMIT_DB:g} dB", flush=True)
     assert abs(difference) <= STEP_LIMIT_DB
+
+
+def test_first_order_fallback_at_three_ns_against_trapezoidal_at_half_ns():
+    from simdeltaclock.bench import sndr_run
+
+    solver = f"{load_spec()['benches']['sndr']['solver']} {sndr_run.FIRST_ORDER}"
+    print(f"ideal model with the sndr bench's fallback '{solver}' at {ideal.STEP_NS:g} ns against trap at {FINE_STEP_NS:g} ns", flush=True)
+    coarse = ideal_tones(ideal.STEP_NS, solver)
+    fine = ideal_tones(FINE_STEP_NS)
+    difference = float(np.mean([sqnr for sqnr, _, _ in coarse]) - np.mean([sqnr for sqnr, _, _ in fine]))
+    print(f"  mean difference {difference:+.2f} dB, limit {STEP_LIMIT_DB:g} dB", flush=True)
+    assert abs(difference) <= STEP_LIMIT_DB

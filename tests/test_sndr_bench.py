@@ -72,16 +72,18 @@ def test_bench_runs_its_command():
 
 # the command's fresh starts, with ngspice stood in for
 
-TEXT = "* sndr\nvdd vdd 0 {vdd}\n.control\ntran 3.125e-08 2.7e-04 1.6e-05 3.0n\n.endc\n.end\n"
+TEXT = "* sndr\nvdd vdd 0 {vdd}\n.option rshunt=1e12 klu method=gear\n.control\ntran 3.125e-08 2.7e-04 1.6e-05 3.0n\n.endc\n.end\n"
 
 
-def test_deck_takes_the_cells_and_the_step(tmp_path):
-    print("the command's deck at a 2.9 ns step", flush=True)
-    text = sndr_run.deck_at(TEXT, tmp_path / "cells.spice", 2.9)
+def test_deck_takes_the_cells_the_step_and_the_options(tmp_path):
+    print("the command's deck at a 2.9 ns step with first-order Gear", flush=True)
+    text = sndr_run.deck_at(TEXT, tmp_path / "cells.spice", 2.9, "maxord=1")
     assert f".include {tmp_path / 'cells.spice'}" in text
     assert "tran 3.125e-08 2.7e-04 1.6e-05 2.9n" in text
-    with pytest.raises(sndr_run.BenchError):
-        sndr_run.deck_at(TEXT.replace("tran", "* no"), tmp_path / "cells.spice", 2.9)
+    assert ".option rshunt=1e12 klu method=gear maxord=1\n" in text
+    for broken in (TEXT.replace("tran", "* no"), TEXT.replace(".option rshunt", "* no")):
+        with pytest.raises(sndr_run.BenchError):
+            sndr_run.deck_at(broken, tmp_path / "cells.spice", 2.9)
 
 
 def stand_in(outcomes):
@@ -101,21 +103,22 @@ STOP = spice.SimulationError("ngspice reported 1 error line(s):\n  doAnalyses: T
 
 
 def test_stopped_run_starts_again_at_a_shorter_step(tmp_path, monkeypatch):
-    print("a run that stops once and finishes at the second step", flush=True)
-    run, calls = stand_in([STOP, "finished"])
+    print("a run that stops twice and finishes at the third attempt", flush=True)
+    run, calls = stand_in([STOP, STOP, "finished"])
     monkeypatch.setattr(spice, "run", run)
     result, number = sndr_run.attempts(tmp_path, "* header\n", tmp_path / "cells.spice", TEXT, 1)
-    assert (result, number) == ("finished", 2)
-    assert "2.9n" in calls[1]
+    assert (result, number) == ("finished", 3)
+    assert "maxord=1" in calls[1] and "3n" in calls[1]
+    assert "2.9n" in calls[2] and "maxord=1" not in calls[2]
 
 
 def test_every_attempt_stopped_fails(tmp_path, monkeypatch):
     print("a corner where every attempt stops", flush=True)
-    run, calls = stand_in([STOP, STOP, STOP])
+    run, calls = stand_in([STOP] * len(sndr_run.ATTEMPTS))
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(sndr_run.BenchError, match="every attempt"):
         sndr_run.attempts(tmp_path, "* header\n", tmp_path / "cells.spice", TEXT, 1)
-    assert len(calls) == 3
+    assert len(calls) == len(sndr_run.ATTEMPTS)
 
 
 def test_other_error_is_not_tried_again(tmp_path, monkeypatch):

@@ -11,10 +11,13 @@ from simdeltaclock.config import ROOT, load_design, load_spec
 
 DECK = ROOT / "build" / "benches" / "sndr.sp"
 # ngspice stops now and then at the comparator's decision with 'timestep too small' (doc/modulator.rst); a run that
-# stops so is started again from t = 0 at the next shorter maximum step, which takes the solver along other time points
-ATTEMPT_STEPS_NS = (3.0, 2.9, 2.8)
+# stops so is started again from t = 0 with the next pair of maximum step and first-order Gear, which takes the
+# solver along other time points
+FIRST_ORDER = "maxord=1"
+ATTEMPTS = ((3.0, ""), (3.0, FIRST_ORDER), (2.9, ""), (2.9, FIRST_ORDER))
 STOPPED = re.compile(r"timestep too small", re.IGNORECASE)
 TRAN = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)(\S+)$", re.IGNORECASE | re.MULTILINE)
+OPTION = re.compile(r"^(\.option rshunt=.*)$", re.IGNORECASE | re.MULTILINE)
 FIGURES = ("current_ua", "swing1_v", "swing2_v", "offset_mv", "samples")
 
 
@@ -35,31 +38,34 @@ def environment():
     return folder, header.read_text(), cells
 
 
-def deck_at(text, cells, step_ns):
-    """The rendered sndr deck with the cells included and its maximum step set to step_ns."""
+def deck_at(text, cells, step_ns, options=""):
+    """The rendered sndr deck with the cells included, its maximum step set to step_ns and options added to its own."""
     title, body = text.split("\n", 1)
     body, count = TRAN.subn(lambda match: f"{match.group(1)}{step_ns:g}n", body)
     if count != 1:
         raise BenchError(f"{DECK} holds {count} tran lines, expected one")
+    body, count = OPTION.subn(lambda match: f"{match.group(1)} {options}".rstrip(), body)
+    if count != 1:
+        raise BenchError(f"{DECK} holds {count} lines of its solver options, expected one")
     return f"{title}\n.include {cells}\n{body}"
 
 
-def attempts(folder, header, cells, text, seed, steps=ATTEMPT_STEPS_NS):
-    """Run the deck at each step in turn until a run finishes; return its result and the attempt's number."""
+def attempts(folder, header, cells, text, seed, plan=ATTEMPTS):
+    """Run the deck with each step and options in turn until a run finishes; return its result and the attempt's number."""
     stops = []
-    for number, step in enumerate(steps, start=1):
+    for number, (step, options) in enumerate(plan, start=1):
         run = Path(folder) / f"attempt{number}"
         run.mkdir(parents=True, exist_ok=True)
         deck = run / "sndr.sp"
-        deck.write_text(deck_at(text, cells, step))
-        print(f"sndr: attempt {number} at a {step:g} ns maximum step", flush=True)
+        deck.write_text(deck_at(text, cells, step, options))
+        print(f"sndr: attempt {number} at a {step:g} ns maximum step{', ' + options if options else ''}", flush=True)
         try:
             return spice.run(deck, run / "run", header=header, seed=seed, expect=FIGURES), number
         except spice.SimulationError as error:
             if not STOPPED.search(str(error)):
                 raise
             where = re.search(r"time = (\S+),", str(error))
-            stops.append(f"{step:g} ns at {where.group(1) if where else 'an unknown time'} s")
+            stops.append(f"{step:g} ns{' ' + options if options else ''} at {where.group(1) if where else 'an unknown time'} s")
             print(f"sndr: attempt {number} stopped with 'timestep too small' ({stops[-1]})", flush=True)
     raise BenchError(f"every attempt stopped with 'timestep too small': {'; '.join(stops)}")
 
