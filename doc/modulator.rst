@@ -167,7 +167,7 @@ gmin = 1e-10                            runs on       runs on
 
 A setting that moves the solver onto other time points passes a given stop, so one pass proves little, and the cause of the stops is not found. The bench therefore ties every node to ground through 1e12 ohm (``.option rshunt``, 1 pA at 1 V against the 3 uA of a DAC resistor), solves with KLU, which solves the same equations as the default solver, integrates with Gear's method at reltol 5e-4 and gmin 1e-10, and starts a stopped run again as above. Gear's method takes 73 time points a cycle where the trapezoidal rule takes about 51. A truncation-error tolerance of 25 in place of 7 (``trtol``) cut the Newton iterations by 21 % on 200 cycles at tt, with the current and swings the same to three digits, but runs with it stopped sooner (at 4, 15 and 28 us), so the bench keeps 7.
 
-The bench's solver settings are ``solver`` of ``[benches.sndr]``. The ideal ngspice model of the loop was run with them, and with first-order Gear added, at the 3 ns step against the trapezoidal rule at 0.5 ns, over four phases (``tests/test_agreement.py``): the mean SQNR differs by -0.39 dB and -0.23 dB against the 0.5 dB limit.
+The bench's solver settings are ``solver`` of ``[benches.sndr]``. The ideal ngspice model of the loop was run with them, and with first-order Gear added, at the 3 ns step against the trapezoidal rule at 0.5 ns, over four phases (``tests/test_agreement.py``): the mean SQNR differs by -0.38 dB and +0.14 dB against the 0.5 dB limit.
 
 The OTA tail fault
 ------------------
