@@ -60,9 +60,15 @@ Run                                    Commit      Cores      Virtual environmen
 ``taskset -c 0,1 bash .ci/run``        a77ca71     2          54 s                                  343 s        510 s
 ``bash .ci/run``                       4481b0c     8          57 s                                  496 s        654 s
 ``taskset -c 0,1 bash .ci/run``        f6a733f     2          57 s                                  549 s        774 s
+``taskset -c 0,1 bash .ci/run``        ee06b1b     2          40 s                                  362 s        stopped at 2707 s
+``taskset -c 2-7 bash .ci/run``        8668515     6          36 s                                  376 s        stopped at 1968 s
+``taskset -c 2-7 bash .ci/run``        c9cb06f     6          38 s                                  423 s        see below
+``taskset -c 0,1 bash .ci/run``        c9cb06f     2          36 s                                  434 s        see below
 =====================================  ==========  =========  ====================================  ===========  ========
 
-Most of the time goes to the agreement tests of the ideal model (about 3 minutes, see below), to the regeneration of ``design/modulator.toml`` and to installing the Python packages. Building both OTAs' layouts takes about 7 s, and ``signoff run signoff/modulator.toml`` about 45 s on 8 cores (DRC 15 s, LVS and extraction 2 s each, both ota benches at five corners and 30 mismatch seeds 16 s, and the eld_sign fault 25 s). Every transient bench that is added later must set ``minutes`` in its ``[[bench]]`` entry from a measured run, and its time must be added to this page.
+The last four runs hold the sndr bench. The runs of ee06b1b and 8668515 had the bench's earlier settings, Gear alone and three attempts, and were stopped by hand once ss_hot of 8668515 had stopped with 'timestep too small' at all three (``doc/modulator.rst``), which fails the sign-off. The runs of c9cb06f ran side by side, on cores 2 to 7 and 0 to 1 of this machine. In the one on six cores, every sndr run that finished at its first attempt took 38 minutes, five at a time, and tt and ss_hot stopped at 47 us and ran their second attempt with first-order Gear for over 50 minutes. The sign-off runs the five corners at once and the OTA tail fault's run after them, so on 8 cores CI takes at least two sndr runs, about 80 minutes with pytest, over the 60 minutes of the budget. On 2 cores the five corners and the fault take four rounds, well over two hours. Both stand in ``signoff/pending`` as ``budget:ci_eight_cores`` and ``budget:ci_two_cores``.
+
+Before the sndr bench, most of the time went to the agreement tests of the ideal model (about 3 minutes, see below), to the regeneration of ``design/modulator.toml`` and to installing the Python packages. Building both OTAs' layouts takes about 7 s, and ``signoff run signoff/modulator.toml`` about 45 s on 8 cores (DRC 15 s, LVS and extraction 2 s each, both ota benches at five corners and 30 mismatch seeds 16 s, and the eld_sign fault 25 s). Every transient bench that is added later must set ``minutes`` in its ``[[bench]]`` entry from a measured run, and its time must be added to this page.
 
 The OTA sizing added about 210 s on 8 cores and 260 s on 2 against the runs before it (1dc6c4a and a77ca71). Most of it is the regeneration of ``design/modulator.toml`` in ``tests/test_size.py``, which now sizes both OTAs twice, measures both OTAs' ranges and runs the behavioural loop at every corner with each OTA's quarter tail (about 2.5 minutes), and the loop report, which measures both ranges (about 30 s). The earlier sizing step added about 80 s on 8 cores and 80 s on 2. The gm/ID tables take 15 to 41 s (below), the loop report now measures the passives and the OTA's range at five corners (about 18 s), and the new tests add about 50 s, most of it the regeneration of ``design/modulator.toml`` (about 20 s) and the tables and direct simulations of ``tests/test_lut.py`` (about 30 s).
 

@@ -183,3 +183,20 @@ sndr bench on the modulator's schematic            68.28 dB        35.14 dB
 =================================================  ==============  ==================
 
 The behavioural figures come from ``simdeltaclock size`` (the loop report) and from ``simdeltaclock.sizing.proof.sndr_prediction`` at ff_hot on the design file and on a copy with the patch applied; the prediction takes the quarter tail's lower GBW and DC gain, 29.1 MHz and 51.9 dB against 77.7 MHz and 54.0 dB. The bench figures are from a ``signoff run signoff/modulator.toml`` made while this page was written, on the netlists of this design with the sndr bench as a plain deck of the same solver settings (the sound design's from its spec check, the quarter tail's from its faults check). The transistor-level loop loses 33 dB where the behavioural loop loses 7: the small-signal model of the prediction does not see what a quarter of the first stage's current does to the second OTA in a running loop. The fault is caught, by a wide margin.
+
+Results at five corners
+-----------------------
+
+The figures below are from the sign-off run of CI on commit c9cb06f (``bash .ci/run`` on a fresh clone with ``taskset -c 2-7``, six cores), in its ``build/signoff/modulator/spec/sndr/CORNER/command.log``. They are of the modulator's schematic and hold no transient noise, so sndr_db is the SQNR plus the distortion.
+
+==========  ========  ==========  ========  ========  =========  =======
+Corner      SNDR      Current     x1 peak   x2 peak   Offset     Attempt
+==========  ========  ==========  ========  ========  =========  =======
+ss_cold     66.65 dB  339.8 uA    0.169 V   0.181 V   0.59 mV    1
+ff_hot      67.72 dB  380.6 uA    0.172 V   0.184 V   0.44 mV    1
+ff_cold     67.60 dB  384.9 uA    0.239 V   0.281 V   0.15 mV    1
+==========  ========  ==========  ========  ========  =========  =======
+
+At tt and ss_hot the first attempt stopped 47.4 and 47.1 us into the run, and the second, with first-order Gear, was still running after an hour when this page was written. The hand run of the sign-off made earlier (Gear alone, the bench as a plain deck, the same netlists) gave 66.59 dB and 363.7 uA at tt, 61.88 dB and 352.7 uA at ss_hot, and 68.28 dB at ff_hot; its ss_cold stopped at 122 us. ss_hot is the tightest corner, 1.9 dB over the limit before any noise is added.
+
+Every corner draws 340 to 385 uA, under the specification's 600 uA. The swings are peaks of the differential output over the record, well inside each OTA's linear range (``doc/sizing.rst``).

@@ -7,11 +7,10 @@ vrefn vrefn 0 {{ modulator.vrefn }}
 vcm vcm 0 {{ modulator.vcm }}
 ib 0 ibias {{ modulator.ibias_ua }}u
 
-* Solver settings, from runs of this deck at every corner (doc/modulator.rst). Tie every node to ground through
-* 1e12 ohm, 1 pA at 1 V against the 3 uA of a DAC resistor: without it the operating point failed at ss_cold. With
-* the bias source straight on ibias, the solver failed to converge on ibias every 10 to 100 us, at reltol 1e-3
-* and 5e-4 alike and with ideal resistors too; with 10 kOhm of bias line between them it did not. KLU solves the
-* same equations as the default solver, faster.
+* Solver settings (doc/modulator.rst). Tie every node to ground through 1e12 ohm, 1 pA at 1 V against the 3 uA of
+* a DAC resistor: without it the operating point failed at ss_cold. KLU solves the same equations as the default
+* solver, faster. ngspice stops now and then with 'timestep too small' while the comparator decides; the solver of
+* [benches.sndr] passed the stops that were run again, and simdeltaclock.bench.sndr_run starts a stopped run again.
 .option rshunt=1e12 klu {{ sndr.solver }}
 
 * clock rising at the middle of each period, falling at its end
