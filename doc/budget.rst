@@ -62,11 +62,11 @@ Run                                    Commit      Cores      Virtual environmen
 ``taskset -c 0,1 bash .ci/run``        f6a733f     2          57 s                                  549 s        774 s
 ``taskset -c 0,1 bash .ci/run``        ee06b1b     2          40 s                                  362 s        stopped at 2707 s
 ``taskset -c 2-7 bash .ci/run``        8668515     6          36 s                                  376 s        stopped at 1968 s
-``taskset -c 2-7 bash .ci/run``        c9cb06f     6          38 s                                  423 s        see below
-``taskset -c 0,1 bash .ci/run``        c9cb06f     2          36 s                                  434 s        see below
+``taskset -c 2-7 bash .ci/run``        c9cb06f     6          38 s                                  423 s        failed
+``taskset -c 0,1 bash .ci/run``        c9cb06f     2          36 s                                  434 s        stopped
 =====================================  ==========  =========  ====================================  ===========  ========
 
-The last four runs hold the sndr bench. The runs of ee06b1b and 8668515 had the bench's earlier settings, Gear alone and three attempts, and were stopped by hand once ss_hot of 8668515 had stopped with 'timestep too small' at all three (``doc/modulator.rst``), which fails the sign-off. The runs of c9cb06f ran side by side, on cores 2 to 7 and 0 to 1 of this machine. In the one on six cores, every sndr run that finished at its first attempt took 38 minutes, five at a time, and tt and ss_hot stopped at 47 us and ran their second attempt with first-order Gear for over 50 minutes. The sign-off runs the five corners at once and the OTA tail fault's run after them, so on 8 cores CI takes at least two sndr runs, about 80 minutes with pytest, over the 60 minutes of the budget. On 2 cores the five corners and the fault take four rounds, well over two hours. Both stand in ``signoff/pending`` as ``budget:ci_eight_cores`` and ``budget:ci_two_cores``.
+The last four runs hold the sndr bench. The runs of ee06b1b and 8668515 had the bench's earlier settings, Gear alone and three attempts, and were stopped by hand once ss_hot of 8668515 had stopped with 'timestep too small' at all three (``doc/modulator.rst``), which fails the sign-off. The runs of c9cb06f ran side by side, on cores 2 to 7 and 0 to 1 of this machine. In the one on six cores, every sndr run that finished at its first attempt took 38 minutes, five at a time; tt and ss_hot stopped at 47 us, and their second attempt, then with first-order Gear, ran past the runner's 3600 s time-out, so its sign-off ended with an error after 3928 s of spec and the run failed. The run on two cores failed at tt and ss_hot in the same way and was stopped by hand at the end of the session, with ss_cold and ff_hot running in its second round.  The sign-off runs the five corners at once and the OTA tail fault's run after them, so on 8 cores CI takes at least two sndr runs, about 80 minutes with pytest, over the 60 minutes of the budget. On 2 cores the five corners and the fault take four rounds, well over two hours. Both stand in ``signoff/pending`` as ``budget:ci_eight_cores`` and ``budget:ci_two_cores``.
 
 Before the sndr bench, most of the time went to the agreement tests of the ideal model (about 3 minutes, see below), to the regeneration of ``design/modulator.toml`` and to installing the Python packages. Building both OTAs' layouts takes about 7 s, and ``signoff run signoff/modulator.toml`` about 45 s on 8 cores (DRC 15 s, LVS and extraction 2 s each, both ota benches at five corners and 30 mismatch seeds 16 s, and the eld_sign fault 25 s). Every transient bench that is added later must set ``minutes`` in its ``[[bench]]`` entry from a measured run, and its time must be added to this page.
 

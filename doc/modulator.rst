@@ -134,7 +134,7 @@ There is no transient noise in the bench yet, so sndr_db is the SQNR plus the di
 How signoff runs it
 ~~~~~~~~~~~~~~~~~~~
 
-``signoff/modulator.toml`` runs the bench as a command, ``simdeltaclock.bench.sndr_run``, once for each corner. The command takes ``build/benches/sndr.sp`` with the header and the cells that signoff hands over, runs it with ``simdeltaclock.spice.run``, computes the FFT of its bit stream with the tone bin of ``[benches.sndr]``, and prints the deck's figures, the FFT's and ``attempt``, the number of the run that finished. When ngspice stops a run with 'timestep too small' (see below), the command starts it again from t = 0, which takes the solver along other time points: the second attempt integrates with first-order Gear (``maxord=1``), the third with the bench's settings at a 2.9 ns maximum step and the fourth with both. It stops after four attempts, and fails on any other error. Each attempt took 23 to 36 minutes in the sign-off runs of this page, so the bench's ``minutes`` is 150.
+``signoff/modulator.toml`` runs the bench as a command, ``simdeltaclock.bench.sndr_run``, once for each corner. The command takes ``build/benches/sndr.sp`` with the header and the cells that signoff hands over, runs it with ``simdeltaclock.spice.run``, computes the FFT of its bit stream with the tone bin of ``[benches.sndr]``, and prints the deck's figures, the FFT's and ``attempt``, the number of the run that finished. When ngspice stops a run with 'timestep too small' (see below), the command starts it again from t = 0, which takes the solver along other time points: the second attempt at a 2.9 ns maximum step, the third at 2.8 ns and the fourth with first-order Gear (``maxord=1``) at 3 ns. It stops after four attempts, and fails on any other error. A run at Gear's method took 23 to 38 minutes in the sign-off runs of this page, and one with first-order Gear more than 60 minutes, so the command sets no time-out of its own and the bench's ``minutes`` is 240.
 
 Solver settings
 ~~~~~~~~~~~~~~~
@@ -197,6 +197,6 @@ ff_hot      67.72 dB  380.6 uA    0.172 V   0.184 V   0.44 mV    1
 ff_cold     67.60 dB  384.9 uA    0.239 V   0.281 V   0.15 mV    1
 ==========  ========  ==========  ========  ========  =========  =======
 
-At tt and ss_hot the first attempt stopped 47.4 and 47.1 us into the run, and the second, with first-order Gear, was still running after an hour when this page was written. The hand run of the sign-off made earlier (Gear alone, the bench as a plain deck, the same netlists) gave 66.59 dB and 363.7 uA at tt, 61.88 dB and 352.7 uA at ss_hot, and 68.28 dB at ff_hot; its ss_cold stopped at 122 us. ss_hot is the tightest corner, 1.9 dB over the limit before any noise is added.
+At tt and ss_hot the first attempt stopped 47.4 and 47.1 us into the run, and the second, then with first-order Gear, ran past the 3600 s time-out that the runner had, so that CI failed. First-order Gear is now the last attempt, and the command sets no time-out of its own. The hand run of the sign-off made earlier (Gear alone, the bench as a plain deck, the same netlists) gave 66.59 dB and 363.7 uA at tt, 61.88 dB and 352.7 uA at ss_hot, and 68.28 dB at ff_hot; its ss_cold stopped at 122 us. ss_hot is the tightest corner, 1.9 dB over the limit before any noise is added.
 
 Every corner draws 340 to 385 uA, under the specification's 600 uA. The swings are peaks of the differential output over the record, well inside each OTA's linear range (``doc/sizing.rst``).

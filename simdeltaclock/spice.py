@@ -180,8 +180,9 @@ def errors(text):
     return [line.strip() for line in text.splitlines() if ERRORS.search(line)]
 
 
-def run(deck, folder, header="", control=None, seed=SEED, expect=(), max_lines=MAX_LINES):
-    """Run one deck in batch in its own folder and return its figures and log."""
+def run(deck, folder, header="", control=None, seed=SEED, expect=(), max_lines=MAX_LINES, timeout=TIMEOUT):
+    """Run one deck in batch in its own folder and return its figures and log. timeout=None leaves the run unbounded,
+    for a caller that a time-out of its own bounds."""
     program = shutil.which("ngspice")
     if program is None:
         raise SimulationError("ngspice not found on PATH")
@@ -213,8 +214,9 @@ def run(deck, folder, header="", control=None, seed=SEED, expect=(), max_lines=M
         text=True,
         errors="replace",
     ) as process:
-        timer = threading.Timer(TIMEOUT, lambda: (expired.set(), process.kill()))
-        timer.start()
+        timer = threading.Timer(timeout, lambda: (expired.set(), process.kill())) if timeout is not None else None
+        if timer is not None:
+            timer.start()
         try:
             for line in process.stdout:
                 out.write(line)
@@ -224,11 +226,12 @@ def run(deck, folder, header="", control=None, seed=SEED, expect=(), max_lines=M
                     break
             code = process.wait()
         finally:
-            timer.cancel()
+            if timer is not None:
+                timer.cancel()
 
     # judge the run
     if expired.is_set():
-        raise SimulationError(f"ngspice ran past the {TIMEOUT} s time-out, see {log}")
+        raise SimulationError(f"ngspice ran past the {timeout} s time-out, see {log}")
     if lines > max_lines:
         raise SimulationError(f"ngspice wrote more than {max_lines} log lines, see {log}")
     text = log.read_text(errors="replace")

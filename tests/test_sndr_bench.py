@@ -90,7 +90,7 @@ def stand_in(outcomes):
     """A spice.run that raises or returns the outcomes in turn."""
     calls = []
 
-    def run(deck, folder, header="", seed=1, expect=()):
+    def run(deck, folder, header="", seed=1, expect=(), timeout=None):
         calls.append(deck.read_text())
         outcome = outcomes[len(calls) - 1]
         if isinstance(outcome, Exception):
@@ -108,17 +108,18 @@ def test_stopped_run_starts_again_at_a_shorter_step(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", run)
     result, number = sndr_run.attempts(tmp_path, "* header\n", tmp_path / "cells.spice", TEXT, 1)
     assert (result, number) == ("finished", 3)
-    assert "maxord=1" in calls[1] and "3n" in calls[1]
-    assert "2.9n" in calls[2] and "maxord=1" not in calls[2]
+    assert "2.9n" in calls[1] and "maxord=1" not in calls[1]
+    assert "2.8n" in calls[2] and "maxord=1" not in calls[2]
 
 
 def test_every_attempt_stopped_fails(tmp_path, monkeypatch):
-    print("a corner where every attempt stops", flush=True)
+    print("a corner where every attempt stops, the last with first-order Gear", flush=True)
     run, calls = stand_in([STOP] * len(sndr_run.ATTEMPTS))
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(sndr_run.BenchError, match="every attempt"):
         sndr_run.attempts(tmp_path, "* header\n", tmp_path / "cells.spice", TEXT, 1)
     assert len(calls) == len(sndr_run.ATTEMPTS)
+    assert "maxord=1" in calls[-1]
 
 
 def test_other_error_is_not_tried_again(tmp_path, monkeypatch):

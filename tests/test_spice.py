@@ -118,3 +118,9 @@ def test_process_header_faults_fail(arguments, message):
     print(f"ask for a process header with {arguments}", flush=True)
     with pytest.raises(SpecError, match=message):
         spice.process_header(**arguments)
+
+
+def test_unbounded_run_gives_its_figure(tmp_path):
+    print("run the good deck without a time-out of the runner", flush=True)
+    result = spice.run(CASES / "good.sp", tmp_path / "run", spice.corner_header("tt"), expect=["vgs_mv"], timeout=None)
+    assert result.figures["vgs_mv"] > 0

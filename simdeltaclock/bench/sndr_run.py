@@ -11,10 +11,10 @@ from simdeltaclock.config import ROOT, load_design, load_spec
 
 DECK = ROOT / "build" / "benches" / "sndr.sp"
 # ngspice stops now and then at the comparator's decision with 'timestep too small' (doc/modulator.rst); a run that
-# stops so is started again from t = 0 with the next pair of maximum step and first-order Gear, which takes the
-# solver along other time points
+# stops so is started again from t = 0 at a shorter maximum step, which takes the solver along other time points, and
+# last with first-order Gear, which took over an hour where Gear takes about 38 minutes
 FIRST_ORDER = "maxord=1"
-ATTEMPTS = ((3.0, ""), (3.0, FIRST_ORDER), (2.9, ""), (2.9, FIRST_ORDER))
+ATTEMPTS = ((3.0, ""), (2.9, ""), (2.8, ""), (3.0, FIRST_ORDER))
 STOPPED = re.compile(r"timestep too small", re.IGNORECASE)
 TRAN = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)(\S+)$", re.IGNORECASE | re.MULTILINE)
 OPTION = re.compile(r"^(\.option rshunt=.*)$", re.IGNORECASE | re.MULTILINE)
@@ -60,7 +60,8 @@ def attempts(folder, header, cells, text, seed, plan=ATTEMPTS):
         deck.write_text(deck_at(text, cells, step, options))
         print(f"sndr: attempt {number} at a {step:g} ns maximum step{', ' + options if options else ''}", flush=True)
         try:
-            return spice.run(deck, run / "run", header=header, seed=seed, expect=FIGURES), number
+            # the bench's minutes of signoff/modulator.toml bound the whole command
+            return spice.run(deck, run / "run", header=header, seed=seed, expect=FIGURES, timeout=None), number
         except spice.SimulationError as error:
             if not STOPPED.search(str(error)):
                 raise
