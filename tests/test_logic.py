@@ -190,6 +190,15 @@ def test_longest_resolve_time_is_taken_in_either_order(delays):
     assert result.resolve_ns == pytest.approx(3.0, abs=0.03)
 
 
+def test_latch_that_flips_before_the_clock_fails():
+    print("a comparator whose latch flips 1 ns before the rising edge once", flush=True)
+    delays = [1e-9] * 16
+    delays[5] = -1e-9
+    result = logic.judge_comparator(comparator_record(INPUTS, delays), INPUTS, PERIOD, VDD)
+    assert math.isinf(result.resolve_ns)
+    assert not logic.comparator_holds(result, PERIOD)
+
+
 def test_wrong_decision_is_counted():
     print("a comparator that takes one decision the wrong way", flush=True)
     wrong = list(INPUTS)

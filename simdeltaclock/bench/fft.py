@@ -145,6 +145,18 @@ def read_record(path):
     return values[:, 1]
 
 
+def figures(spectrum):
+    """The spectrum's figures as 'name = value' lines."""
+    return "\n".join((
+        f"sndr_db = {spectrum.sndr_db:.3f}",
+        f"signal_dbfs = {spectrum.signal_dbfs:.3f}",
+        f"offset = {spectrum.offset:.6g}",
+        f"tone_bin = {spectrum.tone_bin}",
+        f"first_bin = {spectrum.first_bin}",
+        f"last_bin = {spectrum.last_bin}",
+    ))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m simdeltaclock.bench.fft", description="SNDR of a record of the modulator output")
     parser.add_argument("record", help="wrdata file or one value per line")
@@ -169,12 +181,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr, flush=True)
         return 1
 
-    print(f"sndr_db = {spectrum.sndr_db:.3f}")
-    print(f"signal_dbfs = {spectrum.signal_dbfs:.3f}")
-    print(f"offset = {spectrum.offset:.6g}")
-    print(f"tone_bin = {spectrum.tone_bin}")
-    print(f"first_bin = {spectrum.first_bin}")
-    print(f"last_bin = {spectrum.last_bin}", flush=True)
+    print(figures(spectrum), flush=True)
     return 0
 
 

@@ -163,8 +163,14 @@ def judge_comparator(vectors, inputs_mv, period_s, vdd, where="record"):
             continue
         edge = (k + 0.5) * period_s
         near = rises[np.abs(rises - edge) < period_s / 4]
-        after = outputs[(outputs > edge - period_s / 4) & (outputs < edge + period_s / 2)]
-        if near.size != 1 or after.size == 0:
+        if near.size != 1:
+            resolve.append(math.inf)
+            continue
+
+        # a latch that flips before the clock does has not decided on this edge
+        early = outputs[(outputs > edge - period_s / 4) & (outputs <= near[0])]
+        after = outputs[(outputs > near[0]) & (outputs < near[0] + period_s / 2)]
+        if early.size or after.size == 0:
             resolve.append(math.inf)
             continue
         resolve.append(after[0] - near[0])

@@ -91,10 +91,7 @@ def main():
     for name in FIGURES:
         print(f"{name} = {result.figures[name]:.6g}")
     print(f"attempt = {number}")
-    print(f"sndr_db = {spectrum.sndr_db:.3f}")
-    print(f"signal_dbfs = {spectrum.signal_dbfs:.3f}")
-    print(f"offset = {spectrum.offset:.6g}")
-    print(f"tone_bin = {spectrum.tone_bin}", flush=True)
+    print(fft.figures(spectrum), flush=True)
     return 0
 
 
