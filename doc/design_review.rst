@@ -180,3 +180,65 @@ A mutation draw (random seed 20261220) planted forty single-line changes in the 
      - The record ``tests/cases/repeated_time_record.txt`` repeats a time and must fail.
 
 The draw's set of tests left out ``tests/test_ideal_model.py``, which catches three more changes of the ideal model, and ``tests/test_agreement.py`` was run on no copy, so neither counts in the score.
+
+Mutation draw 4402
+------------------
+
+A second draw (random seed 4402) planted forty single-line changes in the sizing code, in ``simdeltaclock/bench/fft.py``, ``simdeltaclock/bench/sndr_run.py``, ``simdeltaclock/bench/logic.py`` and ``simdeltaclock/loop/ota.py``, one per copy, and ran the fast tests that import each changed module. It caught 25 of the 40. Each change below now has a test. Every test was run once with its change applied by hand, was seen failing, and passed again on the restored source. Changes in ``simdeltaclock/bench/sndr_run.py`` are not covered here, because that module is being rewritten. Like the first draw, this one gives a score and is not run in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 38 8
+
+   * - Change that survived
+     - Test
+     - What the test checks
+     - Seen failing
+   * - The kT/C term of ``sizing/budget.py`` taken as ``1 * kt / c1``
+     - ``tests/test_budget.py::test_ktc_terms_by_hand``
+     - Both kT/C terms at ff_hot against 2kT/C/OSR by hand, 1.7178e-10 V2 for C1 = 1 pF.
+     - yes
+   * - The cap_cmim side of ``passives.measure`` made 15 um instead of 30 um
+     - ``tests/test_passives.py::test_corners_against_hand_calculation``
+     - The capacitance at every corner against the hand value within 1 %, now with ``abs=0``. Without it the check passes on the change, because the default absolute tolerance of 1e-12 is as large as the capacitance.
+     - yes
+   * - ``> 0.5 * step`` made ``> 1.0 * step`` for the points below the balance point in ``sizing/linear_range.py``
+     - ``tests/test_linear_range.py::test_two_points_below_the_balance_point``
+     - A sweep with two points below the balance point, the nearer 0.55 step away, must give the compression point between them by hand. With the nearer 0.45 step away it must fail as an end of the sweep.
+     - yes
+   * - ``diff(frequency) <= 0`` made ``< 0`` in ``sizing/ota_noise.py``
+     - ``tests/test_ota_noise.py::test_repeated_frequency_fails_as_garbled``
+     - The spectrum ``tests/cases/spectrum_repeated_frequency.txt`` repeats one frequency and must fail. Without the repeated row it reads 20 nV/rtHz.
+     - yes
+   * - ``min(..., stop - 1)`` made ``min(..., stop)`` in ``Table.vgs_at``
+     - ``tests/test_lut.py::test_gm_id_lookup_at_both_ends_of_the_curve``
+     - On a made-up table whose gm/ID falls from VGS 0 to the last VGS point, the least gm/ID gives VGS 1.0 V and the greatest 0 V.
+     - yes
+   * - ``max(id_ - 1, 0)`` made ``max(id_ - 0, 0)`` in the VDS interpolation of ``Table.curve``
+     - ``tests/test_lut.py::test_vds_interpolation_matches_the_whole_axis``
+     - At VDS 0.42 V and 0.63 V on a made-up table that bends in VDS, the curve must equal a monotone cubic through every VDS point within 1e-12.
+     - yes
+   * - The probe voltage of ``sizing/logic.py`` made 5 mV instead of 10 mV
+     - ``tests/test_logic.py::test_driver_deck_probes_with_ten_millivolts``
+     - The driver deck puts 10 mV across each device and divides the same 10 mV, times the width, by the current.
+     - yes
+   * - ``SIGNAL_SIDE`` of ``bench/fft.py`` made 4 instead of 2
+     - ``tests/test_fft.py::test_spur_beside_the_signal_bins_counts_as_noise``
+     - A spur at -40 dBc 3 bins from the tone must give 40.79 dB, and one 4 bins away 40.00 dB, on either side of the tone.
+     - yes
+   * - The comparator deck's input made 0 mV, or its alternation ``k % 2`` made ``k % 1``
+     - ``tests/test_logic.py::test_comparator_deck_alternates_one_millivolt``
+     - The deck, rendered without a netlist, must drive +1 mV and -1 mV in turn over its 32 decisions.
+     - yes
+   * - ``> vdd / 2`` made ``> vdd / 4`` for r in the retime check
+     - ``tests/test_logic.py::test_retime_bit_read_at_half_the_supply``
+     - An r held at 0.49 VDD through a high bit counts as an error and at 0.51 VDD it does not. The reverse holds for a low bit.
+     - yes
+   * - The seed of the bit pattern made 254 instead of 0x7F
+     - ``tests/test_logic.py::test_pattern_starts_from_all_ones``
+     - The first 16 bits of the PRBS7 pattern must be 0000001000001100.
+     - yes
+   * - ``slow > fast`` made ``slow >= fast`` in ``loop/ota.py`` ``spread``
+     - ``tests/test_loop_ota.py::test_spread_of_zero_is_accepted``
+     - Equal low and high GBW must map at that GBW and measure both ends. A low end 1 Hz above the high end must fail.
+     - yes

@@ -83,7 +83,13 @@ def proof_sndr(args):
 def loop(args):
     from simdeltaclock.loop import report, stability
 
-    return stability.main(args) if args.check else report.main(args)
+    if args.check:
+        return stability.main(args)
+
+    # The scaled loop comes from the sizing, which the loop layer must not import.
+    from simdeltaclock.sizing import size as sizing
+
+    return report.main(args, sizing.loop_section)
 
 
 def main(argv=None):

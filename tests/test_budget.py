@@ -18,32 +18,41 @@ def test_target_by_hand():
     # -6 dBFS of 0.6 V is 0.30071 V peak, 0.045214 V2, and 70 dB below that is 4.5214e-9 V2
     found = budget.target_v2(0.6, -6.0, -70.0)
     print(f"target {found:.5e} V2, by hand 4.5214e-09 V2", flush=True)
-    assert found == pytest.approx(4.5214e-9, rel=1e-4)
+    assert found == pytest.approx(4.5214e-9, rel=1e-4, abs=0)
 
 
 def test_resistors_and_ota_left_by_hand():
     total = 4.5214e-9
     found = budget.corner_budget("tt", 27.0, VALUES, total, BW, 64, 0.05)
 
-    # 16 kT R over the band: 16 x 1.380649e-23 x 300.15 x 1e5 x 2.5e5 = 1.6574e-9 V2
-    print(f"Rin and Rdac {found.resistors_v2:.5e} V2, by hand 1.6574e-09 V2", flush=True)
-    assert found.resistors_v2 == pytest.approx(1.6574e-9, rel=1e-4)
-    assert found.input_v2 == pytest.approx(found.dac_v2)
+    # 16 kT R over the band: 16 x 1.380649e-23 x 300.15 x 1e5 x 2.5e5 = 1.6576e-9 V2
+    print(f"Rin and Rdac {found.resistors_v2:.5e} V2, by hand 1.6576e-09 V2", flush=True)
+    assert found.resistors_v2 == pytest.approx(1.6576e-9, rel=1e-4, abs=0)
+    assert found.input_v2 == pytest.approx(found.dac_v2, rel=1e-12, abs=0)
 
     # integrator 2: 4kT x 2 x (50k + 50k^2/200k + 2 x 50k^2/250k) = 8kT x 82.5k over (2 pi 1e-7)^2 x BW^3 / 3
     referral = (2 * math.pi * 1e-7) ** 2 * BW**3 / 3
     resistors = 8 * K * 300.15 * 82.5e3 * referral
     print(f"integrator 2 {found.second_v2:.5e} V2, by hand {resistors + 0.05 * total:.5e} V2", flush=True)
-    assert found.second_v2 == pytest.approx(resistors + 0.05 * total, rel=1e-6)
+    assert found.second_v2 == pytest.approx(resistors + 0.05 * total, rel=1e-6, abs=0)
 
     # the first OTA takes the rest through a noise gain of 2
-    left = (total - 1.6574e-9 - resistors - 0.05 * total) / (4 * BW)
+    left = (total - 1.6576e-9 - resistors - 0.05 * total) / (4 * BW)
     print(f"first OTA left {found.ota1_left_nv:.3f} nV/rtHz, by hand {1e9 * math.sqrt(left):.3f}", flush=True)
     assert found.ota1_left_nv == pytest.approx(1e9 * math.sqrt(left), rel=1e-4)
 
     # the second OTA's share through its noise gain 1 + 50/200 + 2 x 50/250 = 1.65
     ota2 = 0.05 * total / (referral * 1.65**2)
     assert found.ota2_left_nv == pytest.approx(1e9 * math.sqrt(ota2), rel=1e-9)
+
+
+def test_ktc_terms_by_hand():
+    # 2 kT / C1 / OSR: 2 x 1.380649e-23 x 398.15 / 1 pF / 64 = 1.7178e-10 V2, and half that on C2 = 2 pF
+    found = budget.corner_budget("ff_hot", 125.0, VALUES, 4.5214e-9, BW, 64, 0.05)
+    print(f"kT/C of C1 {found.ktc1_v2:.5e} V2, of C2 {found.ktc2_v2:.5e} V2, by hand 1.7178e-10 and 8.589e-11", flush=True)
+    assert found.ktc1_v2 == pytest.approx(2 * K * 398.15 / 1e-12 / 64, rel=1e-9, abs=0)
+    assert found.ktc2_v2 == pytest.approx(2 * K * 398.15 / 2e-12 / 64, rel=1e-9, abs=0)
+    assert found.ktc1_v2 == pytest.approx(1.7178e-10, rel=1e-4, abs=0)
 
 
 def test_over_budget_leaves_no_ota_noise():

@@ -64,6 +64,20 @@ def test_harmonics_count_as_noise():
     assert spectrum.sndr_db == pytest.approx(40.0, abs=0.3)
 
 
+@pytest.mark.parametrize("distance", [3, -3, 4, -4])
+def test_spur_beside_the_signal_bins_counts_as_noise(distance):
+    # A Hann window spreads an on-bin spur over its own bin at 4/6 of its power and one bin each side at 1/6.
+    # A spur 3 bins from the tone leaves 5/6 of its power outside the five signal bins, one 4 bins away all of it.
+    print(f"tone with a spur at -40 dBc {distance:+d} bins away", flush=True)
+    noise = np.random.default_rng(10).normal(0.0, 1e-6, POINTS)
+    record = sine(0.5, TONE_BIN) + sine(0.005, TONE_BIN + distance) + noise
+    spectrum = fft.sndr(record, FS, BW)
+    expected = 40.0 - 10 * math.log10(5 / 6 if abs(distance) == 3 else 1.0)
+    print(f"  SNDR {spectrum.sndr_db:.3f} dB, by hand {expected:.3f} dB", flush=True)
+    assert spectrum.tone_bin == TONE_BIN
+    assert spectrum.sndr_db == pytest.approx(expected, abs=0.02)
+
+
 @pytest.mark.parametrize("tone_bin", [51.5, 51.05, 50.98])
 def test_tone_off_its_bin_fails(tone_bin):
     print(f"tone at bin {tone_bin}", flush=True)

@@ -15,7 +15,7 @@ SCALED = scaling.scale_states(ct.realize(TARGET, 0.5), [10.2, 28.0])
 def test_square_capacitor_by_hand():
     # 30 x 30 um: 900 um2 x 1.5 fF + 120 um x 40 aF = 1.3548 pF, as the passives run gives at tt
     print(f"30 um square: {integrators.square_capacitance(30.0) * 1e12:.4f} pF", flush=True)
-    assert integrators.square_capacitance(30.0) == pytest.approx(1.3548e-12)
+    assert integrators.square_capacitance(30.0) == pytest.approx(1.3548e-12, rel=1e-6, abs=0)
     assert integrators.square_side(1.3548e-12) == pytest.approx(30.0)
     with pytest.raises(ValueError, match="above 0"):
         integrators.square_side(0.0)
@@ -30,7 +30,7 @@ def test_sized_values_realise_the_scaled_loop():
 
     # check the first integrator by hand: C1 = 1 / (a1 fs R) with a1 = 1 / 10.2
     assert first.value("rin").units == first.value("rdac").units == 35
-    assert first.capacitor_f == pytest.approx(10.2 / (FS * 35 * UNIT), rel=1e-3)
+    assert first.capacitor_f == pytest.approx(10.2 / (FS * 35 * UNIT), rel=1e-3, abs=0)
     assert max(resistor.units for resistor in second.resistors) <= 35
 
     # the realised loop carries exactly the reported errors

@@ -57,6 +57,31 @@ def test_tighter_side_in_both_orders():
         assert found.range_v == pytest.approx(0.3 * math.tanh(EDGE), rel=1e-3)
 
 
+def test_two_points_below_the_balance_point():
+    # Straight at a gain of 400, clipped at 1.2 steps below and 1.5 steps above the balance point. A point
+    # counts on a side when it lies more than half a step from the balance point.
+    step = 1e-4
+    vin = step * np.arange(-2, 9)
+    limit = 10 ** (-1 / 20)
+    for nearer, counted in ((0.55, True), (0.45, False)):
+        offset = (nearer - 1) * step
+        vout = np.clip(400 * (vin - offset), -400 * 1.2 * step, 400 * 1.5 * step)
+        print(f"  nearer point below {nearer} steps from the balance point", flush=True)
+        if not counted:
+            with pytest.raises(linear_range.RangeError, match="end of the sweep"):
+                linear_range.pick(vin, vout)
+            continue
+
+        # compression between the two points below, by hand
+        found = linear_range.pick(vin, vout)
+        near, far = -400 * nearer * step, -400 * 1.2 * step
+        share = (1 - limit) / (1 - 1.2 / (1 + nearer))
+        print(f"  {found}", flush=True)
+        assert found.gain == pytest.approx(400.0, rel=1e-9)
+        assert found.offset_v == pytest.approx(offset, rel=1e-9, abs=0)
+        assert found.neg_v == pytest.approx(near + share * (far - near), rel=1e-9)
+
+
 def test_garbled_curves_fail():
     vin, vout = tanh_curve(-5e-3, 5e-3)
     spoiled = vout.copy()

@@ -58,8 +58,8 @@ def test_node_current_by_hand():
     print("the current of one DAC node against a hand calculation", flush=True)
     design = {"integrator1": {"rdac_ohm": 100e3}, "integrator2": {"rdac_ohm": 100e3, "rk0_ohm": 50e3}}
     # 0.3 V across 100k, 100k and 50k in parallel is 12 uA, and 15 uA with every resistor 20 % low
-    assert rules.node_current(MODULATOR, design, 1.0) == pytest.approx(12e-6)
-    assert rules.node_current(MODULATOR, design, 0.8) == pytest.approx(15e-6)
+    assert rules.node_current(MODULATOR, design, 1.0) == pytest.approx(12e-6, rel=1e-6, abs=0)
+    assert rules.node_current(MODULATOR, design, 0.8) == pytest.approx(15e-6, rel=1e-6, abs=0)
 
 
 def test_bias_pmos_carries_the_second_ota_current():
@@ -67,6 +67,17 @@ def test_bias_pmos_carries_the_second_ota_current():
     design = {"ota1": {"ibias_ua": 10.0, "pbias": {"w": 17.88, "l": 4.0, "ng": 2}}, "ota2": {"ibias_ua": 5.0}}
     device = rules.bias_pmos(design, rules.read_rules(load_spec()))
     assert device == {"w": pytest.approx(8.94), "l": 4.0, "ng": 1}
+
+
+def test_driver_deck_probes_with_ten_millivolts():
+    print("the DAC driver deck: 10 mV across each device, and the same 10 mV in its on-resistance", flush=True)
+    deck = rules.driver_deck(MODULATOR, 0.13, nmos_um=2.0, pmos_um=3.0)
+    lines = [line.split() for line in deck.splitlines()]
+    sources = {words[0]: float(words[3]) for words in lines if words and words[0] in ("vsn", "vdn", "vsp", "vdp")}
+    assert sources["vdn"] - sources["vsn"] == pytest.approx(0.01, rel=1e-9)
+    assert sources["vsp"] - sources["vdp"] == pytest.approx(0.01, rel=1e-9)
+    assert "let nmos_ohm_um = 0.02 / -i(vdn)" in deck
+    assert "let pmos_ohm_um = 0.03 / i(vdp)" in deck
 
 
 def test_driver_on_resistance_against_the_retime_bench():
@@ -122,6 +133,12 @@ def test_pattern_is_the_maximal_sequence():
     assert logic.pattern(16) == bits[:16]
 
 
+def test_pattern_starts_from_all_ones():
+    # From 1111111 the taps at 7 and 6 give six zeros before the first one.
+    print("the first 16 bits of the sequence", flush=True)
+    assert logic.pattern(16) == [0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1, 0, 0]
+
+
 def test_clean_retime_record_holds():
     print("a made-up retime record without faults", flush=True)
     result = logic.judge_retime(retime_record(BITS), BITS, PERIOD, VDD, VREFP, VREFN)
@@ -136,6 +153,17 @@ def test_wrong_bit_is_counted(flip_r, flip_s, expected):
     result = logic.judge_retime(retime_record(BITS, flip_r=flip_r, flip_s=flip_s), BITS, PERIOD, VDD, VREFP, VREFN)
     assert (result.errors_r, result.errors_s) == expected
     assert not logic.retime_holds(result, MODULATOR)
+
+
+@pytest.mark.parametrize("bit, level, errors", [(0, 0.49, 1), (0, 0.51, 0), (1, 0.51, 1), (1, 0.49, 0)])
+def test_retime_bit_read_at_half_the_supply(bit, level, errors):
+    print(f"a retime record whose r sits at {level} x VDD through its first {bit} bit", flush=True)
+    record = retime_record(BITS)
+    k = BITS.index(bit)
+    held = (record["time"] >= (k + 1) * PERIOD + 0.4e-9) & (record["time"] < (k + 2) * PERIOD + 0.4e-9)
+    record["v(r)"][held] = level * VDD
+    result = logic.judge_retime(record, BITS, PERIOD, VDD, VREFP, VREFN)
+    assert (result.errors_r, result.errors_s) == (errors, 0)
 
 
 @pytest.mark.parametrize("offset_mv, holds", [(2.9, True), (3.1, False)])
@@ -223,6 +251,20 @@ def test_comparator_record_without_q_fails():
     del record["v(q)"]
     with pytest.raises(logic.CheckError):
         logic.judge_comparator(record, INPUTS, PERIOD, VDD)
+
+
+def test_comparator_deck_alternates_one_millivolt(tmp_path):
+    print("the comparator deck's inputs, rendered without a netlist", flush=True)
+    deck, inputs = logic.comparator_deck(load_spec(), load_design(), tmp_path / "none.spice", tmp_path)
+    assert inputs == [1.0, -1.0] * (logic.COMPARATOR_CYCLES // 2)
+
+    # the values that the pwl() of the positive input holds, one a period
+    line = next(line for line in deck.read_text().splitlines() if line.startswith("bp "))
+    points = line[line.index("pwl(time, ") + len("pwl(time, "):line.rindex(")")].split(", ")
+    values = [float(value) for value in points[1::2]]
+    print(f"  {len(values)} points, held values {values[0::2][:4]} ...", flush=True)
+    assert values[0::2] == inputs
+    assert "+ 0.5e-3 * pwl(time" in line
 
 
 def test_fingers_count_every_finger():

@@ -123,13 +123,13 @@ def test_rc_values_for_100_kohm():
     found = {(row.integrator, row.path): row for row in rows}
     for row in rows:
         print(f"  {row.integrator} {row.path:<20} {row.coefficient:8.4f} {row.r_ohm / 1e3:8.3f} kOhm {row.c_f * 1e15:7.2f} fF", flush=True)
-    assert found[1, "input"].c_f == pytest.approx(312.5e-15)
+    assert found[1, "input"].c_f == pytest.approx(312.5e-15, rel=1e-6, abs=0)
     assert found[1, "DAC"].r_ohm == pytest.approx(100e3)
-    assert found[2, "integrator 1"].c_f == pytest.approx(312.5e-15)
+    assert found[2, "integrator 1"].c_f == pytest.approx(312.5e-15, rel=1e-6, abs=0)
     assert found[2, "DAC"].r_ohm == pytest.approx(50e3)
     assert found[2, "k0, retimed bit"].r_ohm == pytest.approx(100e3 / 1.75)
     assert found[2, "k0, re-sampled bit"].r_ohm == pytest.approx(100e3 / 1.75)
-    assert found[2, "DAC"].rc_s == pytest.approx(1 / (2 * 32e6))
+    assert found[2, "DAC"].rc_s == pytest.approx(1 / (2 * 32e6), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("eld", [-0.1, 1.0, 1.5, "half", True])

@@ -269,6 +269,18 @@ def test_spread_maps_at_the_middle_and_measures_both_ends():
         assert 40 < row.sndr_db < 80
 
 
+def test_spread_of_zero_is_accepted():
+    print("the same GBW at both ends, then a low end 1 Hz above the high end", flush=True)
+    measure, calls = fake({})
+    mapped, rows = ota.spread(SCALED, FS, BW, (1.0,), (60e6, 60e6), (60e6, 60e6), measure=measure)
+    wanted = ota.compensate(SCALED, FS, [60e6, 60e6], None)
+    assert np.array_equal(mapped.a, wanted.a) and mapped.k0 == wanted.k0
+    assert [(row.end, row.gbw_hz) for row in rows] == [("low", (60e6, 60e6)), ("high", (60e6, 60e6))]
+    assert calls == [(1.0, None, None), (1.0, (60e6, 60e6), None), (1.0, (60e6, 60e6), None)]
+    with pytest.raises(ValueError, match="must not lie above"):
+        ota.spread(SCALED, FS, BW, (1.0,), (60e6, 60e6 + 1), (60e6, 60e6), measure=measure)
+
+
 @pytest.mark.parametrize("low, high, message", [
     ((124e6, 60e6), (60e6, 124e6), "must not lie above"),
     ((60e6,), (124e6,), "one GBW per OTA"),

@@ -1,5 +1,6 @@
 """Loop reports and the loop command"""
 
+import ast
 import tomllib
 from pathlib import Path
 
@@ -170,6 +171,41 @@ def test_design_command_writes_the_plots(tmp_path, capsys):
         assert share == pytest.approx(70.0, abs=0.05)
         assert all(float(row[1 + 3 * index]) <= 70.05 for row in rows)
     assert "RC values of the scaled loop" in section
+
+
+def test_unstable_scaling_prints_its_reason(tmp_path, capsys, monkeypatch):
+    from simdeltaclock.sizing import scaling, size
+
+    with capsys.disabled():
+        print("simdeltaclock loop with a scaling that runs away", flush=True)
+
+    def unstable(spec, path):
+        raise scaling.Unstable("integrator 2 runs away at ff_cold")
+
+    monkeypatch.setattr(size, "loop_scaling", unstable)
+    assert cli.main(["loop", "--out", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert "\n\nScaled loop: none, integrator 2 runs away at ff_cold\n  wrote " in output
+    assert "RC values of the scaled loop" not in output
+
+
+def test_loop_layer_imports_nothing_of_the_sizing():
+    print("imports of every module under simdeltaclock/loop, inside functions too", flush=True)
+    found = []
+    for path in sorted((ROOT / "simdeltaclock" / "loop").glob("*.py")):
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.Import):
+                names = [alias.name for alias in node.names]
+            elif isinstance(node, ast.ImportFrom):
+                # resolve a relative import against simdeltaclock.loop
+                base = ["simdeltaclock", "loop"][: 3 - node.level] if node.level else []
+                module = ".".join(base + ([node.module] if node.module else []))
+                names = [module] + [f"{module}.{alias.name}" for alias in node.names]
+            else:
+                continue
+            found += [f"{path.name}: {name}" for name in names if name.startswith("simdeltaclock.sizing")]
+    print(f"  {found or 'none'}", flush=True)
+    assert found == []
 
 
 def test_sqnr_of_the_linear_model_by_hand(design):

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from simdeltaclock import spice
@@ -389,6 +390,33 @@ def test_exponential_interpolates_exactly():
     print(f"  table {value:.6g}, hand {expected:.6g}", flush=True)
     assert value == pytest.approx(expected, rel=1e-6)
     assert table.lookup("gm/id", 0.7, 0.42, 0.13, vgs=0.4321) == pytest.approx(20.0, rel=1e-6)
+
+
+def bent(vgs, vds, vsb, length):
+    """The EKV current with a drain characteristic that bends below about 0.3 V."""
+    return ekv(vgs, vds, vsb, length) / (1 + 0.1 * vds) * np.tanh(vds / 0.15)
+
+
+@pytest.mark.parametrize("vds", [0.42, 0.63])
+def test_vds_interpolation_matches_the_whole_axis(vds):
+    print(f"id at VDS {vds} V, on grid in length and VSB, against a monotone cubic through every VDS point", flush=True)
+    table = made_up(bent)
+    found = table.curve("id", 0.5, vds, 0.2)
+    whole = PchipInterpolator(table.axes["vds"], table.values["id"][1, 1], axis=0)(vds)
+    print(f"  largest difference {np.max(np.abs(found / whole - 1)):.1e}", flush=True)
+    assert np.allclose(found, whole, rtol=1e-12, atol=0)
+
+
+def test_gm_id_lookup_at_both_ends_of_the_curve():
+    print("VGS at the least and greatest gm/ID of a curve that falls from VGS 0 to the last VGS point", flush=True)
+    table = made_up(ekv)
+    low, high = table.gm_id_range(0.7, 0.42, 0.13)
+    start, stop, _ = table.branch(0.7, 0.42, 0.13)
+    print(f"  gm/ID {high:.4g} S/A at point {start}, {low:.4g} S/A at point {stop}", flush=True)
+    assert (start, stop) == (0, table.axes["vgs"].size - 1)
+    assert table.vgs_at(low, 0.7, 0.42, 0.13) == pytest.approx(1.0, abs=1e-12)
+    assert table.vgs_at(high, 0.7, 0.42, 0.13) == pytest.approx(0.0, abs=1e-12)
+    assert table.lookup("gm/id", 0.7, 0.42, 0.13, gm_id=low) == pytest.approx(low, rel=1e-9)
 
 
 def test_rising_gm_id_has_no_curve():

@@ -352,9 +352,9 @@ def test_committed_currents_at_tt(settings):
         f" total {total * 1e6:.2f} against {point.current_a * 1e6:.2f} uA",
         flush=True,
     )
-    assert point.current_a == pytest.approx(total, rel=1e-9)
-    assert pbias == pytest.approx(predictor.mirrored("nmos", devices["pbias_sink"], TT.vdd - 0.55, vgs_bias), rel=1e-9)
-    assert cmfb == pytest.approx(predictor.mirrored("nmos", devices["cmfb_tail"], 0.3, vgs_bias), rel=1e-9)
+    assert point.current_a == pytest.approx(total, rel=1e-9, abs=0)
+    assert pbias == pytest.approx(predictor.mirrored("nmos", devices["pbias_sink"], TT.vdd - 0.55, vgs_bias), rel=1e-9, abs=0)
+    assert cmfb == pytest.approx(predictor.mirrored("nmos", devices["cmfb_tail"], 0.3, vgs_bias), rel=1e-9, abs=0)
 
     # the trimmed loads carry half the tail
     balance = (point.fixed_a + point.trim_a) / (point.tail_a / 2) - 1

@@ -53,7 +53,7 @@ def test_corners_against_hand_calculation(tmp_path):
             flush=True,
         )
         assert row.resistance_ohm == pytest.approx(resistance, rel=0.01)
-        assert row.capacitance_f == pytest.approx(capacitance, rel=0.01)
+        assert row.capacitance_f == pytest.approx(capacitance, rel=0.01, abs=0)
         assert row.rc_ratio == pytest.approx(row.resistance_ratio * row.capacitance_ratio)
 
     # check the loop's RC spread
@@ -68,14 +68,14 @@ def test_other_sizes_scale(tmp_path):
     row = table["tt"]
     print(f"  R {row.resistance_ohm:.1f} ohm  C {1e12 * row.capacitance_f:.4f} pF", flush=True)
     assert row.resistance_ohm == pytest.approx(hand_resistance("tt", length_um=10.0), rel=0.01)
-    assert row.capacitance_f == pytest.approx(hand_capacitance("tt", 15.0, 15.0), rel=0.01)
+    assert row.capacitance_f == pytest.approx(hand_capacitance("tt", 15.0, 15.0), rel=0.01, abs=0)
 
 
 def test_ratios_need_positive_values():
     print("ratios just past zero, at zero, NaN, garbled and without tt", flush=True)
     good = passives.ratios({"tt": (2000.0, 1e-12), "ss_hot": (1800.0, 1e-18)})
-    assert good["ss_hot"].capacitance_ratio == pytest.approx(1e-6)
-    assert good["ss_hot"].rc_ratio == pytest.approx(0.9e-6)
+    assert good["ss_hot"].capacitance_ratio == pytest.approx(1e-6, rel=1e-6, abs=0)
+    assert good["ss_hot"].rc_ratio == pytest.approx(0.9e-6, rel=1e-6, abs=0)
     for bad in ((2000.0, 0.0), (math.nan, 1e-12), (2000.0, -1e-12), (2000.0, "1p"), (2000.0,), None):
         print(f"  ss_hot given {bad!r}", flush=True)
         with pytest.raises(spice.SimulationError):

@@ -104,7 +104,7 @@ def test_table_reader_against_hand_values():
     assert devices["load"].w == pytest.approx(11.5)
 
     # 14 x 14 um at 1.5 fF/um2 and 0.04 fF/um of perimeter
-    assert proof.miller_capacitance(TABLE) == pytest.approx(196 * 1.5e-15 + 56 * 0.04e-15, rel=1e-12)
+    assert proof.miller_capacitance(TABLE) == pytest.approx(196 * 1.5e-15 + 56 * 0.04e-15, rel=1e-12, abs=0)
 
 
 def test_garbled_tables_fail():

@@ -285,52 +285,18 @@ def shown(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
-def scaled_table(design, result):
-    """Scale factors, swing at every corner and the RC values of the scaled loop."""
-    from simdeltaclock.sizing import scaling
-
-    loop, scaled_states, _, _ = result
-    scaled = scaling.scale_states(loop, scaled_states.factors)
-    settings = design.settings
-    lines = [
-        "",
-        f"Scaled loop, each integrator's peak held at {scaled_states.share:.0%} of the OTA's linear range at every corner",
-        f"  swing of a {scaling.LEVEL_DBFS:g} dBFS tone over {scaling.CYCLES} cycles, bins"
-        f" {', '.join(map(str, scaling.TONE_BINS))} and {scaling.PHASES} phases, at each corner's own RC",
-        *scaling.table(scaled_states, loop.order),
-        f"  sampled pulse response      equals 1/NTF - 1 within {scaled_mismatch(scaled, design.ntf):.1e} over {ct.CHECK} samples",
-        "",
-        f"RC values of the scaled loop, R = {settings.rin_ohm / 1e3:g} kOhm on the first path into each integrator",
-        f"  {'integrator':<12}{'path':<22}{'coefficient':>12}{'RC ns':>12}{'R kOhm':>12}{'C fF':>12}",
-    ]
-    for row in ct.components(scaled, settings.fs_hz, settings.rin_ohm):
-        lines.append(
-            f"  {row.integrator:<12}{row.path:<22}{row.coefficient:12.5f}{row.rc_s * 1e9:12.3f}"
-            f"{row.r_ohm / 1e3:12.3f}{row.c_f * 1e15:12.2f}"
-        )
-    return "\n".join(lines)
-
-
-def scaled_mismatch(loop, target):
-    """Largest difference between the sampled pulse response and 1/NTF - 1, relative to its largest sample."""
-    wanted = ntf.loop_filter_impulse(target, ct.CHECK)
-    return float(np.max(np.abs(ct.pulse_response(loop) - wanted)) / np.max(np.abs(wanted)))
-
-
-def main(args):
-    from simdeltaclock.sizing import scaling, size
-
+def main(args, scaled=None):
+    """The loop command. A scaled(spec, path, design) that is given returns the text of the scaled loop, which is
+    printed between the tables and the plots."""
     path = Path(args.spec) if args.spec else ROOT / "design" / "spec.toml"
     spec = load_spec(path)
     design = build(spec, path)
     print(table(design, shown(path)), flush=True)
 
-    # scale against the OTA's range at every corner
-    print("", flush=True)
-    try:
-        print(scaled_table(design, size.loop_scaling(spec, path)), flush=True)
-    except scaling.Unstable as error:
-        print(f"Scaled loop: none, {error}", flush=True)
+    # the caller's scaled loop
+    if scaled is not None:
+        print("", flush=True)
+        print(scaled(spec, path, design), flush=True)
 
     folder = Path(args.out) if args.out else ROOT / "build" / "loop"
     for written in plots(design, folder):

@@ -125,6 +125,47 @@ def loop_scaling(spec, spec_path, design=None, folder=RUNS / "loop"):
     return loop, scaled, values, ranges
 
 
+def scaled_mismatch(loop, target):
+    """Largest difference between the sampled pulse response and 1/NTF - 1, relative to its largest sample."""
+    wanted = ntf.loop_filter_impulse(target, ct.CHECK)
+    return float(np.max(np.abs(ct.pulse_response(loop) - wanted)) / np.max(np.abs(wanted)))
+
+
+def scaled_table(built, result):
+    """Scale factors, swing at every corner and the RC values of the scaled loop.
+
+    built is the loop report's build of the specification, and result what loop_scaling returns.
+    """
+    loop, states, _, _ = result
+    scaled = scaling.scale_states(loop, states.factors)
+    settings = built.settings
+    lines = [
+        "",
+        f"Scaled loop, each integrator's peak held at {states.share:.0%} of the OTA's linear range at every corner",
+        f"  swing of a {scaling.LEVEL_DBFS:g} dBFS tone over {scaling.CYCLES} cycles, bins"
+        f" {', '.join(map(str, scaling.TONE_BINS))} and {scaling.PHASES} phases, at each corner's own RC",
+        *scaling.table(states, loop.order),
+        f"  sampled pulse response      equals 1/NTF - 1 within {scaled_mismatch(scaled, built.ntf):.1e} over {ct.CHECK} samples",
+        "",
+        f"RC values of the scaled loop, R = {settings.rin_ohm / 1e3:g} kOhm on the first path into each integrator",
+        f"  {'integrator':<12}{'path':<22}{'coefficient':>12}{'RC ns':>12}{'R kOhm':>12}{'C fF':>12}",
+    ]
+    for row in ct.components(scaled, settings.fs_hz, settings.rin_ohm):
+        lines.append(
+            f"  {row.integrator:<12}{row.path:<22}{row.coefficient:12.5f}{row.rc_s * 1e9:12.3f}"
+            f"{row.r_ohm / 1e3:12.3f}{row.c_f * 1e15:12.2f}"
+        )
+    return "\n".join(lines)
+
+
+def loop_section(spec, spec_path, built):
+    """The scaled loop as the loop command prints it, or the reason there is none."""
+    try:
+        return scaled_table(built, loop_scaling(spec, spec_path))
+    except scaling.Unstable as error:
+        return f"Scaled loop: none, {error}"
+
+
 def ota_corners(values, limits=spice.LIMITS):
     """The corners of the limits file with the capacitor and resistor ratios of each, for the OTA sizing."""
     found = []
