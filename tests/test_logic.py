@@ -80,7 +80,7 @@ def test_driver_deck_probes_with_ten_millivolts():
     assert "let pmos_ohm_um = 0.03 / i(vdp)" in deck
 
 
-def test_driver_on_resistance_against_the_retime_bench():
+def test_driver_on_resistance_against_the_retime_bench(corners):
     print("the DAC drop predicted from the drivers' on-resistance against the retime bench at ss_cold", flush=True)
     from simdeltaclock.sizing import passives
 
@@ -92,7 +92,7 @@ def test_driver_on_resistance_against_the_retime_bench():
     ratio = passives.measure(["ss_cold"], unit["w_um"], unit["l_um"], folder=folder / "passives")["ss_cold"].resistance_ratio
     node = rules.node_current(spec["modulator"], design, ratio)
     predicted_mv = 1e3 * node * max(found[0].nmos_ohm_um / n, found[0].pmos_ohm_um / p)
-    result = logic.run_corner("retime", "ss_cold", spec, design, logic.ROOT / "build" / "netlist" / "modulator.spice", folder)
+    result = corners["retime", "ss_cold"]
     print(f"  predicted {predicted_mv:.2f} mV, bench {result.level_error_mv:.2f} mV", flush=True)
     assert result.level_error_mv == pytest.approx(predicted_mv, rel=0.1)
 

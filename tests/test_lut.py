@@ -11,7 +11,7 @@ import pytest
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from simdeltaclock import spice
+from simdeltaclock import parallel, spice
 from simdeltaclock.config import SpecError
 from simdeltaclock.sizing import lut
 
@@ -24,9 +24,13 @@ WIDTH_UM = 10.0
 def tables(tmp_path_factory):
     folder = tmp_path_factory.mktemp("lut")
     print(f"build four tables into {folder}", flush=True)
-    lut.build(folder, jobs=2, processes=("tt",), temps=(27,))
-    lut.build(folder, jobs=2, devices=("nmos",), processes=("ss",), temps=(125,))
-    lut.build(folder, jobs=2, devices=("pmos",), processes=("ff",), temps=(-40,))
+
+    # build the three sets at once, each table in its own run folder
+    parallel.threads([
+        lambda: lut.build(folder, jobs=2, processes=("tt",), temps=(27,)),
+        lambda: lut.build(folder, jobs=2, devices=("nmos",), processes=("ss",), temps=(125,)),
+        lambda: lut.build(folder, jobs=2, devices=("pmos",), processes=("ff",), temps=(-40,)),
+    ])
     return folder
 
 

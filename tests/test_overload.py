@@ -1,8 +1,11 @@
 """Maximum stable input picker"""
 
+from functools import partial
+
 import numpy as np
 import pytest
 
+from simdeltaclock import parallel
 from simdeltaclock.bench import overload
 from simdeltaclock.loop import behave, ct, ntf
 
@@ -11,6 +14,7 @@ LOOP = ct.realize(ntf.synthesize(2, 64), 0.5)
 BOUNDS = overload.IDEAL_BOUNDS
 RAMP_CYCLES = 16384
 RAMPS = range(1, 201)
+BATCH = 50
 
 # A loop whose MSA sits near -1 dBFS does not lose ten ramps in 200 to the tone's phase. Fewer than 190 at
 # -4 dBFS or above means the loop or the picker has changed, and every miss is listed either way.
@@ -158,15 +162,20 @@ def test_ideal_bounds_stand_twice_above_the_swing_at_minus_2_dbfs():
 def test_two_hundred_ramps_of_the_ideal_loop():
     print(f"{len(RAMPS)} ramps of {RAMP_CYCLES} cycles from -8 to 0 dBFS, bounds {BOUNDS}, phase drawn from each seed", flush=True)
     picked, misses = {}, []
-    for seed in RAMPS:
-        phase = np.random.default_rng(seed).uniform(0, 2 * np.pi)
-        run = behave.ramp(LOOP, FS, RAMP_CYCLES, phase=phase, seed=seed)
-        picked[seed] = overload.msa(run.level_dbfs, run.peaks, run.bits, BOUNDS)
-        if picked[seed] < -4.0:
-            misses.append(seed)
-            print(f"  miss: seed {seed}, phase {phase:.3f}, MSA {picked[seed]:.2f} dBFS", flush=True)
-        if seed % 25 == 0:
-            print(f"  {seed} ramps, lowest MSA so far {min(picked.values()):.2f} dBFS", flush=True)
+    phases = {seed: np.random.default_rng(seed).uniform(0, 2 * np.pi) for seed in RAMPS}
+
+    # run each batch on one process per core and judge it in seed order, to hold few runs at a time
+    for start in range(0, len(RAMPS), BATCH):
+        seeds = RAMPS[start : start + BATCH]
+        ramps = parallel.processes(partial(behave.ramp, LOOP, FS, RAMP_CYCLES, phase=phases[seed], seed=seed) for seed in seeds)
+        for seed, run in zip(seeds, ramps):
+            phase = phases[seed]
+            picked[seed] = overload.msa(run.level_dbfs, run.peaks, run.bits, BOUNDS)
+            if picked[seed] < -4.0:
+                misses.append(seed)
+                print(f"  miss: seed {seed}, phase {phase:.3f}, MSA {picked[seed]:.2f} dBFS", flush=True)
+            if seed % 25 == 0:
+                print(f"  {seed} ramps, lowest MSA so far {min(picked.values()):.2f} dBFS", flush=True)
     values = np.array(list(picked.values()))
     passed = int(np.count_nonzero(values >= -4.0))
     lowest = min(picked, key=picked.get)

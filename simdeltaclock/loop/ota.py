@@ -1,10 +1,12 @@
 """Loop with finite OTAs"""
 
 import math
+from functools import partial
 from typing import NamedTuple
 
 import numpy as np
 
+from simdeltaclock import parallel
 from simdeltaclock.bench import fft
 from simdeltaclock.loop import behave, ct, ntf
 from simdeltaclock.loop.cifb import input_vector
@@ -190,15 +192,34 @@ def compensate(loop, fs_hz, gbw_hz, dc_gain, rc_scale=1.0, target=None):
 
 def sndr(loop, fs_hz, bw_hz, rc_scale, gbw_hz, dc_gain, level_dbfs=LEVEL_DBFS, cycles=CYCLES, tone_bin=TONE_BIN, phases=PHASES):
     """Mean behavioural SNDR of the loop with the given OTAs at rc_scale, over phases evenly spaced tone phases."""
+    calls = phase_calls(loop, fs_hz, bw_hz, rc_scale, gbw_hz, dc_gain, level_dbfs, cycles, tone_bin, phases)
+    return float(np.mean(parallel.processes(calls)))
+
+
+def sndrs(cases, fs_hz, bw_hz, level_dbfs=LEVEL_DBFS, cycles=CYCLES, tone_bin=TONE_BIN, phases=PHASES):
+    """sndr() of every (loop, rc_scale, gbw_hz, dc_gain) case, the tones of all cases run at once."""
+    groups = [
+        phase_calls(loop, fs_hz, bw_hz, rc_scale, gbw_hz, dc_gain, level_dbfs, cycles, tone_bin, phases)
+        for loop, rc_scale, gbw_hz, dc_gain in cases
+    ]
+    found = iter(parallel.processes(call for group in groups for call in group))
+    return [float(np.mean([next(found) for _ in group])) for group in groups]
+
+
+def phase_calls(loop, fs_hz, bw_hz, rc_scale, gbw_hz, dc_gain, level_dbfs, cycles, tone_bin, phases):
+    """One call of tone_sndr() for each of phases evenly spaced tone phases."""
     if isinstance(phases, bool) or not isinstance(phases, int) or phases < 1:
         raise ValueError(f"phases = {phases!r} must be a positive integer")
-    results = []
-    for phase in np.arange(phases) * 2 * math.pi / phases:
-        run = behave.tone(
-            loop, fs_hz, cycles, level_dbfs, tone_bin, phase=phase, rc_scale=rc_scale, dc_gain=dc_gain, gbw_hz=gbw_hz
-        )
-        results.append(fft.sndr(run.bits, fs_hz, bw_hz, tone_bin).sndr_db)
-    return float(np.mean(results))
+    return [
+        partial(tone_sndr, loop, fs_hz, bw_hz, cycles, level_dbfs, tone_bin, phase, rc_scale, dc_gain, gbw_hz)
+        for phase in np.arange(phases) * 2 * math.pi / phases
+    ]
+
+
+def tone_sndr(loop, fs_hz, bw_hz, cycles, level_dbfs, tone_bin, phase, rc_scale=1.0, dc_gain=None, gbw_hz=None):
+    """Behavioural SNDR of one tone phase."""
+    run = behave.tone(loop, fs_hz, cycles, level_dbfs, tone_bin, phase=phase, rc_scale=rc_scale, dc_gain=dc_gain, gbw_hz=gbw_hz)
+    return fft.sndr(run.bits, fs_hz, bw_hz, tone_bin).sndr_db
 
 
 def meter(fs_hz, bw_hz, **options):
@@ -352,6 +373,7 @@ def quarter_tail(loop, fs_hz, bw_hz, normal, quarter, noise_db, quarter_noise_db
     """
     if loop.order != 2:
         raise ValueError(f"the quarter-tail prediction covers two OTAs, not {loop.order}")
+    batched = measure is None
     measure = chosen_meter(fs_hz, bw_hz, measure, options)
     names = list(normal)
     if not names:
@@ -379,12 +401,16 @@ def quarter_tail(loop, fs_hz, bw_hz, normal, quarter, noise_db, quarter_noise_db
         )
         rows[name] = cases
 
+    # measure every case, the tones of all of them at once with the default meter
+    cases = [(loop, *case[:3]) for sound, *faulty in rows.values() for case in (sound, *faulty)]
+    found = iter(sndrs(cases, fs_hz, bw_hz, **options) if batched else [measure(*case) for case in cases])
+
     # predict every faulty case
     table, worst = {}, None
     for name, (sound, *faulty) in rows.items():
-        normal_db = power_sum(measure(loop, *sound[:3]), sound[3])
+        normal_db = power_sum(next(found), sound[3])
         for ota, case in enumerate(faulty, start=1):
-            faulty_db = power_sum(measure(loop, *case[:3]), case[3])
+            faulty_db = power_sum(next(found), case[3])
             table[ota, name] = Faulty(normal_db, faulty_db, normal_db - faulty_db)
             print(f"ota: {name} OTA{ota} quarter tail {faulty_db:.2f} dB against {normal_db:.2f} dB", flush=True)
             if worst is None or normal_db - faulty_db > worst[2]:

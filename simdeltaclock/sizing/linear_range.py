@@ -6,7 +6,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from simdeltaclock import netlist, spice
+from simdeltaclock import netlist, parallel, spice
 from simdeltaclock.config import ROOT, SpecError, load_design, load_spec, read_toml
 
 RUNS = ROOT / "build" / "runs" / "linear_range"
@@ -128,10 +128,15 @@ def measure(corner_names=None, folder=RUNS, spec=None, design=None, limits=spice
     corner_names = corner_names or corners(limits)
     folder = Path(folder)
     path = bench(f"{cell}_dc", folder / "bench", spec, design)
-    ranges = {}
+    calls = []
     for corner in corner_names:
         print(f"linear range: .dc sweep of {cell} at {corner}", flush=True)
-        result = spice.run(path, folder / corner, spice.corner_header(corner, limits), expect=["points"])
+        header = spice.corner_header(corner, limits)
+        calls.append(lambda corner=corner, header=header: spice.run(path, folder / corner, header, expect=["points"]))
+
+    # read each sweep in corner order
+    ranges = {}
+    for corner, result in zip(corner_names, parallel.threads(calls)):
         vin, vout = read_transfer(result.log.parent / TRANSFER)
         if len(vin) != int(result.figures["points"]):
             raise RangeError(f"{result.log.parent / TRANSFER}: {len(vin)} rows, the run printed {result.figures['points']:g}")

@@ -4,7 +4,7 @@ import math
 from pathlib import Path
 from typing import NamedTuple
 
-from simdeltaclock import spice
+from simdeltaclock import parallel, spice
 from simdeltaclock.config import ROOT, SpecError, number
 from simdeltaclock.sizing.ota import snap
 
@@ -86,14 +86,21 @@ def driver_deck(modulator, l_um, nmos_um=1.0, pmos_um=1.0):
 
 def drivers(modulator, rules, corners=DRIVER_CORNERS, folder=RUNS, nmos_um=1.0, pmos_um=1.0):
     """On-resistance times width of the drivers at the given widths at each corner, one ngspice run each."""
-    found = []
+    calls = []
     for corner in corners:
         run = Path(folder) / f"driver_{corner}"
         run.mkdir(parents=True, exist_ok=True)
         deck = run / "driver.sp"
         deck.write_text(driver_deck(modulator, rules.l_um, nmos_um, pmos_um))
         print(f"logic: DAC driver on-resistance at {corner}", flush=True)
-        result = spice.run(deck, run / "run", header=spice.corner_header(corner), expect=("nmos_ohm_um", "pmos_ohm_um"))
+        header = spice.corner_header(corner)
+        calls.append(lambda deck=deck, run=run, header=header: spice.run(
+            deck, run / "run", header=header, expect=("nmos_ohm_um", "pmos_ohm_um")
+        ))
+
+    # check each corner in order
+    found = []
+    for corner, result in zip(corners, parallel.threads(calls)):
         values = [result.figures[name] for name in ("nmos_ohm_um", "pmos_ohm_um")]
         if not all(math.isfinite(value) and value > 0 for value in values):
             raise ArithmeticError(f"driver on-resistance at {corner} is {values}, not two positive numbers")

@@ -76,7 +76,15 @@ def table_path(device, process, temp, folder=None):
 
 def spec_kit(spec=None):
     """The kit of the specification, with its MOS devices checked against the tables."""
-    spec = load_spec(spec)
+    path = Path(spec) if spec else ROOT / "design" / "spec.toml"
+    status = path.stat() if path.is_file() else None
+    return checked_kit(str(path), (status.st_mtime_ns, status.st_size) if status else None)
+
+
+# Read the specification again only when it changes, because the sizing asks for the kit at every table lookup.
+@lru_cache(maxsize=32)
+def checked_kit(path, stamp):
+    spec = load_spec(path)
     devices = spec["devices"]
     if not isinstance(devices, dict):
         raise SpecError("specification [devices] is not a table")

@@ -1,10 +1,12 @@
 """OTA sizing from the gm/ID tables"""
 
 import math
+from functools import partial
 from typing import NamedTuple
 
 import numpy as np
 
+from simdeltaclock import parallel
 from simdeltaclock.config import SpecError, need, number
 from simdeltaclock.sizing import integrators, lut
 
@@ -576,6 +578,11 @@ def size(name, settings, corners, load, required_hz, dc_gain_min_db, headroom_mi
         raise SizingError(f"{name}: the OTA no longer meets its phase margins, gain or headroom once its fixed loads are trimmed")
     typical = next(point for point in points if point.corner == "tt")
     return Sized(name, devices, points, required_hz, settings.nulling_factor / typical.gm6, pair_gm_id, miller_f)
+
+
+def size_each(requests):
+    """size() for each tuple of its arguments, one process each, in the order of the requests."""
+    return parallel.processes(partial(size, *arguments) for arguments in requests)
 
 
 def nulling_length(rz_ohm, short, long):

@@ -6,7 +6,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from simdeltaclock import spice
+from simdeltaclock import parallel, spice
 from simdeltaclock.bench.fft import FIRST_BIN
 from simdeltaclock.config import ROOT, load_spec, number
 from simdeltaclock.sizing.linear_range import bench, corners
@@ -107,11 +107,14 @@ def measure(corner_names=None, folder=RUNS, spec=None, design=None, limits=spice
     path = bench(cell, folder / "bench", spec, design)
     block = control(low_hz, high_hz)
 
-    # one run per corner
-    table = {}
+    # one run per corner, all at once
+    calls = []
     for corner in corner_names:
         print(f"ota noise: .noise of {cell} from {low_hz:g} to {high_hz:g} Hz at {corner}", flush=True)
-        result = spice.run(path, folder / corner, spice.corner_header(corner, limits), control=block, expect=["points"])
+        header = spice.corner_header(corner, limits)
+        calls.append(lambda corner=corner, header=header: spice.run(path, folder / corner, header, control=block, expect=["points"]))
+    table = {}
+    for corner, result in zip(corner_names, parallel.threads(calls)):
         frequency, density = read_spectrum(result.log.parent / SPECTRUM)
         if len(frequency) != int(result.figures["points"]):
             raise NoiseError(f"{result.log.parent / SPECTRUM}: {len(frequency)} rows, the run printed {result.figures['points']:g}")

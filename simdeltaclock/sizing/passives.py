@@ -4,7 +4,7 @@ import math
 from pathlib import Path
 from typing import NamedTuple
 
-from simdeltaclock import spice
+from simdeltaclock import parallel, spice
 from simdeltaclock.config import ROOT, SpecError
 from simdeltaclock.sizing.linear_range import corners
 
@@ -98,12 +98,15 @@ def measure(
     path = folder / "passives.sp"
     path.write_text(deck(width_um, length_um, cap_width_um, cap_length_um))
 
-    # one run per corner
-    values = {}
+    # one run per corner, all at once
+    calls = []
     for corner in corner_names:
         print(f"passives: rppd {width_um} x {length_um} um, cap_cmim {cap_width_um} x {cap_length_um} um at {corner}", flush=True)
-        result = spice.run(
-            path, folder / corner, spice.corner_header(corner, limits), expect=["resistance_ohm", "capacitance_f"]
-        )
+        header = spice.corner_header(corner, limits)
+        calls.append(lambda corner=corner, header=header: spice.run(
+            path, folder / corner, header, expect=["resistance_ohm", "capacitance_f"]
+        ))
+    values = {}
+    for corner, result in zip(corner_names, parallel.threads(calls)):
         values[corner] = (result.figures["resistance_ohm"], result.figures["capacitance_f"])
     return ratios(values)

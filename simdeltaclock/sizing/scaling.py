@@ -1,10 +1,12 @@
 """State scaling"""
 
 import math
+from functools import partial
 from typing import NamedTuple
 
 import numpy as np
 
+from simdeltaclock import parallel
 from simdeltaclock.loop import behave
 
 LEVEL_DBFS = -3.5
@@ -77,12 +79,20 @@ def peaks(ct, fs_hz, rc_factor, cycles=CYCLES, level_dbfs=LEVEL_DBFS, tone_bins=
         raise ValueError(f"cycles = {cycles!r} must be an integer of at least {CYCLES}")
     if isinstance(phases, bool) or not isinstance(phases, int) or phases < PHASES:
         raise ValueError(f"phases = {phases!r} must be an integer of at least {PHASES}")
+    calls = [
+        partial(tone_peaks, ct, fs_hz, cycles, level_dbfs, tone_bin, phase, rc_factor)
+        for tone_bin in tone_bins
+        for phase in np.arange(phases) * 2 * math.pi / phases
+    ]
     largest = np.zeros(ct.order)
-    for tone_bin in tone_bins:
-        for phase in np.arange(phases) * 2 * math.pi / phases:
-            run = behave.tone(ct, fs_hz, cycles, level_dbfs, tone_bin, phase=phase, rc_scale=rc_factor)
-            largest = np.maximum(largest, run.peaks.max(axis=0))
+    for found in parallel.processes(calls):
+        largest = np.maximum(largest, found)
     return largest
+
+
+def tone_peaks(ct, fs_hz, cycles, level_dbfs, tone_bin, phase, rc_factor):
+    """Largest |output| of each integrator in one tone."""
+    return behave.tone(ct, fs_hz, cycles, level_dbfs, tone_bin, phase=phase, rc_scale=rc_factor).peaks.max(axis=0)
 
 
 def checked_corner(name, corner, order):

@@ -200,23 +200,31 @@ def nulling_points(width_um, folder):
     return points
 
 
-def size_otas(spec, design, corners):
-    """Both OTAs for the loads of the design, with their design tables."""
+def size_otas(spec, design, corners, known=None):
+    """Both OTAs for the loads of the design, with their design tables.
+
+    known maps the arguments of earlier calls to their OTAs, which are taken again for the same arguments.
+    """
     modulator = spec["modulator"]
     limits = modulator["ota"]
     ibias_a = float(modulator["ibias_ua"]) * 1e-6
     loads = ota_loads(design)
-    found = {}
+    requests = []
     for name in OTAS:
         settings = ota.read_settings(spec, name)
         required = max(settings.gbw_hz, float(limits["gbw_min_over_fs"]) * float(modulator["fs_hz"]))
         print(f"size: {name} for {required / 1e6:.1f} MHz at its slowest corner", flush=True)
-        sized = ota.size(
+        requests.append((
             name, settings, corners, loads[name], required, float(limits["dc_gain_min_db"]),
             float(limits["headroom_min_mv"]) * 1e-3, float(modulator["vcm"]), ibias_a,
-        )
-        found[name] = sized
-    return found
+        ))
+
+    # size both at once, unless an earlier pass had the same loads
+    key = repr(requests)
+    known = {} if known is None else known
+    if key not in known:
+        known[key] = dict(zip(OTAS, ota.size_each(requests)))
+    return known[key]
 
 
 def ota_tables(sized, spec, points):
@@ -297,9 +305,10 @@ def size(spec=None, design=None, folder=RUNS, spec_path=SPEC):
     current = {name: design[name] for name in ("integrator1", "integrator2")}
     range_load = stored(float(current["integrator1"].get("range_load_ohm", current["integrator1"]["rnext_ohm"])))
     previous = None
+    known = {}
     for outer in range(1, ITERATIONS + 1):
         print(f"size: OTAs, pass {outer}", flush=True)
-        sized_otas = size_otas(spec, current, corners)
+        sized_otas = size_otas(spec, current, corners, known)
         tables = ota_tables(sized_otas, spec, points)
         middles = response(sized_otas)
         for iteration in range(1, ITERATIONS + 1):
@@ -356,7 +365,8 @@ def size(spec=None, design=None, folder=RUNS, spec_path=SPEC):
     fault = quarter_tails(spec, sized_otas, corners, trial, built, table, budgets, sized, full_scale_v, settings)
     corner_sndr = {corner: fault[0].table[1, corner].normal_db for corner in table}
     print("size: behavioural SQNR of the ideal loop at every corner", flush=True)
-    ideal_sndr = {name: loop_ota.sndr(scaled, fs_hz, bw_hz, entry[0], None, None, cycles=CORNER_CYCLES) for name, entry in table.items()}
+    cases = [(scaled, entry[0], None, None) for entry in table.values()]
+    ideal_sndr = dict(zip(table, loop_ota.sndrs(cases, fs_hz, bw_hz, cycles=CORNER_CYCLES)))
 
     # comparator, flip-flops, clock buffer, DAC drivers and bias mirror, the drivers for the lowest rppd
     print("size: comparator, flip-flops, DAC drivers and bias by rule", flush=True)
