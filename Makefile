@@ -7,7 +7,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must point at the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all venv lut build netlists lock pytest signoff proof test clean
+.PHONY: all venv lut build netlists lock pytest signoff proof corners test clean
 
 all: venv build
 
@@ -43,6 +43,10 @@ pytest: venv
 signoff: build
 	signoff run signoff/modulator.toml
 	signoff run signoff/oscillator.toml
+
+# long form of the sndr bench, two phases at every corner, on the schematic
+corners: build
+	$(PYTHON) -m simdeltaclock.bench.corners
 
 # predicted SNDR against the last sign-off run
 proof: venv

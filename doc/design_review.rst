@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Three readings of the plan and the specification, one before any design work and two after, found the cases below. This page keeps every finding with its fix and the test or run that covers it. Where that test or run is not built yet, the finding has its own row in ``signoff/pending``.
+Four readings of the plan and the specification, one before any design work and three after, found the cases below. This page keeps every finding with its fix and the test or run that covers it. Where that test or run is not built yet, the finding has its own row in ``signoff/pending``.
 
 First review
 ------------
@@ -132,6 +132,52 @@ A reading of the plan's revision after the first OTA found eight more cases. Eac
      - pending ``review:T8``
 
 Note that the corner of smallest RC in the modulator's corner table is ff_cold, not ss_hot as the cases T2 and T4 assume (``doc/sizing.rst``). The duty-limit runs will take the corner that the loop names, and the sweep has named ff_hot for the fault's row, where the RC is largest and both OTAs are slowest.
+
+Fourth review
+-------------
+
+The first whole-modulator transients read 66.6 dB at tt and 61.9 dB at ss_hot without noise, against about 70.4 dB predicted, and cost 23 to 38 minutes a run with solver stops. Short runs of the retime, clock and DAC cells found U1 to U5, and a reading of the revised plan found U6 to U8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 36 24
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - dp is driven through two inverters and dn through one, so a falling bit's differential crossing lags a rising bit's by 32.5 ps at tt and 56.3 ps at ss_hot. Each transition then adds an unshaped error, about 2.5 dB at tt and 4.3 dB at ss_hot, with a second harmonic near -70 dBc.
+     - Complementary outputs of equal depth drive both sides of the DAC, and the retime check holds the difference of the mean rising and falling crossings to 5 ps at every corner.
+     - pending ``review:U1``
+   * - U2
+     - The OTAs' phase margins add 0.50 ns (tt) to 0.71 ns (ss_hot) of delay to the second integrator, on top of the retime delay, and the one-pole behavioural OTA sees none of it (2.1 dB lost at tt, up to 4.4 dB at ss_hot).
+     - The behavioural loop takes each OTA's two poles from its .ac, and the mapping compensates the whole excess delay at the middle of its corner spread.
+     - pending ``review:U2``
+   * - U3
+     - One 4096-point record scatters by 1.39 dB (1st percentile 2.76 dB under the mean), so a design at 61.5 dB fails one of five corners about half the time, and a proof against a four-phase mean misses too often.
+     - At least 3 dB of margin on the long form at every corner, and the proof judged against the 1st to 99th percentile of behavioural 4096-point records, widened by 3 dB.
+     - The long form exists (``make corners``, ``doc/modulator.rst``). The margin on the long form and the percentile proof are pending ``review:U3``.
+   * - U4
+     - The bench's tolerance was qualified on the ideal model, whose nodes sit near 0 V, while reltol 5e-4 allows about 0.3 mV of Newton error at the 0.6 V virtual grounds.
+     - The settings are qualified on the circuit against reltol 1e-5, vntol 1e-8 and a 1 ns step, on the sampled states until the bit streams part and on the in-band floor over four phases.
+     - ``doc/scripts/solver_qualification.py`` at tt, with its figures in ``doc/modulator.rst`` (Solver settings).
+   * - U5
+     - The CI table charged a run as if it had an idle core, 142 s per 1000 cycles against the 219.5 s measured with one process per core, and so came to about 120 minutes on 2 cores at 144 transistors.
+     - Costs are taken as CI runs them, the overload ramp starts at -4.5 dBFS, the modulator aims at 100 extracted transistors, and the 2-core time stays a ``budget:`` row until it is met.
+     - ``simdeltaclock cost --cell modulator`` and the CI runs of ``doc/budget.rst``. The transistor count is pending ``review:T5``.
+   * - U6
+     - The bench stopped about 1.4 times per ms of simulated time and CI simulates about 2 ms, so under a rule of no rerun a clean CI had a probability of about 5 %.
+     - The cause is looked for on the bench itself. Until it is removed, one rerun from t = 0 at a second qualified setting is allowed, counted in the budget and printed, and a fault counts only where its run printed a figure under the limit.
+     - ``simdeltaclock.bench.sndr_run`` and ``tests/test_sndr_bench.py``, the inverter chain of ``tests/test_solver_stops.py``, and the stop count over the runs of ``doc/modulator.rst``.
+   * - U7
+     - Compensating the middle corner's delay moves ff_cold's largest pole to 1.07 at 48 % duty, and the duty-limit runs were planned at ss_hot only.
+     - The duty window is derived on the compensated loop at each corner's own RC and delay, and the duty-limit runs are made where the window is narrowest.
+     - pending ``review:U7``
+   * - U8
+     - The plan named ss_hot and ss_cold for the RC extremes and ss_hot for the tail fault.
+     - The plan's corner words follow the measured corners: smallest RC at ff_cold, largest at ff_hot, tail fault at ff_hot.
+     - ``doc/sizing.rst`` (corner table) and the row ``peak_sndr_fault`` at ff_hot.
 
 Mutation draw
 -------------

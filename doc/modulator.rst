@@ -112,9 +112,16 @@ ff_cold     32         0                 0.40 ns            0, 0              3.
 The sndr bench
 --------------
 
-The sndr bench (``templates/benches/sndr.sp.j2``, settings in ``[benches.sndr]`` of ``design/spec.toml``) drives the modulator with a differential sine of -6 dBFS, 0.150 V peak on each side about vcm, at bin 13 of 8192 points (50.8 kHz), which is prime and coherent over the record. It runs 512 settling cycles and then records 8192 cycles. The clock is a pulse with 0.1 ns edges that rises at the middle of each period and falls at its end. The references, vcm and the 10 uA into ibias come from ideal sources of the bench.
+The sndr bench (``templates/benches/sndr.sp.j2``, settings in ``[benches.sndr]`` of ``design/spec.toml``) drives the modulator with a differential sine of -6 dBFS, 0.150 V peak on each side about vcm. The clock is a pulse with 0.1 ns edges that rises at the middle of each period and falls at its end. The references, vcm and the 10 uA into ibias come from ideal sources of the bench. The bench has two forms, each with 128 settling cycles before its record:
 
-The deck prints these figures, and ``simdeltaclock.bench.fft`` reads the bit stream that it writes with ``wrdata`` as its post script:
+=========  ==========  ========================  =================  =====================================
+Form       Record      Tone                      Phases             Run by
+=========  ==========  ========================  =================  =====================================
+short      4096        bin 7, 54.7 kHz           0 deg              ``signoff run``, every corner
+long       16384       bin 29, 56.6 kHz          0 and 90 deg       ``make corners``, every corner
+=========  ==========  ========================  =================  =====================================
+
+Both tone bins are prime and coherent over their record. The deck prints these figures, and ``simdeltaclock.bench.fft`` reads the bit stream that it writes with ``wrdata``:
 
 =============  ====================================================================================================
 Figure         How it is made
@@ -125,6 +132,7 @@ current_ua     mean current into vdd, plus the mean magnitude of the current in 
                of the ideal bias source
 swing1_v       peak of \|x1p - x1n\|, the first integrator's differential output, over the record
 swing2_v       peak of \|x2p - x2n\|, the second integrator's
+rerun          1 when the figures come from the rerun setting (below), 0 otherwise
 =============  ====================================================================================================
 
 Each bit is sampled three quarters into its period, between the rising edge and the falling edge that retimes the next bit.
@@ -134,40 +142,40 @@ There is no transient noise in the bench yet, so sndr_db is the SQNR plus the di
 How signoff runs it
 ~~~~~~~~~~~~~~~~~~~
 
-``signoff/modulator.toml`` runs the bench as a command, ``simdeltaclock.bench.sndr_run``, once for each corner. The command takes ``build/benches/sndr.sp`` with the header and the cells that signoff hands over, runs it with ``simdeltaclock.spice.run``, computes the FFT of its bit stream with the tone bin of ``[benches.sndr]``, and prints the deck's figures, the FFT's and ``attempt``, the number of the run that finished. When ngspice stops a run with 'timestep too small' (see below), the command starts it again from t = 0, which takes the solver along other time points: the second attempt at a 2.9 ns maximum step, the third at 2.8 ns and the fourth with first-order Gear (``maxord=1``) at 3 ns. It stops after four attempts, and fails on any other error. A run at Gear's method took 23 to 38 minutes in the sign-off runs of this page, and one with first-order Gear more than 60 minutes, so the command sets no time-out of its own and the bench's ``minutes`` is 240.
+``signoff/modulator.toml`` runs the bench as a command, ``simdeltaclock.bench.sndr_run``, once for each corner. The command renders the short form from the template, includes the header and the cells that signoff hands over, runs it with ``simdeltaclock.spice.run``, computes the FFT of its bit stream and prints the deck's figures, the FFT's and ``rerun``. When ngspice stops the run with 'timestep too small', the command runs the deck once more from t = 0 at the rerun setting. A run that stops at both settings fails, and its error names the time and the node of both stops. Any other error fails at once. The log of each run (``command.log`` in signoff's folder of the corner) says which setting made the figures.
 
-Solver settings
-~~~~~~~~~~~~~~~
+==========  ===============  ======================================  ===================================
+Setting     Maximum step     Solver                                  Fields of ``[benches.sndr]``
+==========  ===============  ======================================  ===================================
+bench       2 ns             Gear, reltol 5e-4, gmin 1e-10           ``step_ns``, ``solver``
+rerun       3 ns             Gear, reltol 5e-4, gmin 1e-10           ``rerun_step_ns``, ``rerun_solver``
+==========  ===============  ======================================  ===================================
 
-The first runs of the bench failed: ngspice cut its step to 3.75e-21 s and stopped 10 to 100 us into most runs, and the operating point failed at ss_cold. These were tried on full runs of 8704 cycles at ss_hot, ss_cold and ff_hot, or at all five corners, with the cells of this page; all but the last row had DAC drivers sized for a 1 % drop:
+Both settings also tie every node to ground through 1e12 ohm (``.option rshunt``, 1 pA at 1 V against the 3 uA of a DAC resistor), without which the operating point failed at ss_cold, and solve with KLU. The bench's ``minutes`` (80) covers a run and its rerun on a loaded machine.
 
-======================================================================  ================================================================
-Settings                                                                Result
-======================================================================  ================================================================
-default solver, 1e12 ohm from every node to ground                      step to nothing at 7, 18 and 32 us
-KLU, 1e15 ohm to ground                                                 operating point failed at ss_cold; step to nothing at 9 to 54 us
-KLU, 1e15 ohm, 1 pF from ibias to ground on the bench                   operating point failed at ss_cold; step to nothing at 42 us
-KLU, 1e15 ohm, ideal resistors in place of the rppd                     operating point failed at ss_cold; step to nothing at 54 us
-KLU, 1e12 ohm, reltol 5e-4                                              step to nothing at 87 and 96 us; ss_hot past 118 us when stopped
-KLU, 1e12 ohm, 10 kOhm between the bias source and ibias                step to nothing at 32 us at ss_hot
-KLU, 1e12 ohm, Gear integration                                         four corners finished; ss_cold stopped at 122 us
-======================================================================  ================================================================
+You can run one corner outside signoff with ``.venv/bin/python -m simdeltaclock.bench.sndr_run --corner tt``, and the long form with ``--form long --phase 90``. Outside signoff the command takes the header of ``simdeltaclock.spice.corner_header`` and ``build/netlist/modulator.spice``, and works in ``build/runs/sndr/``. ``make corners`` runs the long form at both phases at every corner, as many runs at a time as the machine has cores, and prints one line a run and the mean of each corner.
 
-Every failure named ibias, the first node in the matrix that no source holds (with the bias line, the node of the bias source), as the node that did not converge, and every one came within 1.3 ns of the start of a rising clock edge, while the comparator decides. A run of the first CI of this release stopped at ss_hot 1.39 us into the run, on the breakpoint where the clock starts to rise, from a quiet state after three steps of 3 ns; every later step, down to 3.75e-21 s, failed to converge. Such a stop repeats exactly when the deck is run again. Two stops of that CI (ss_hot at 1.39 us and tt at 25.3 us) were run again with one setting changed at a time:
+Solver stops
+~~~~~~~~~~~~
 
-======================================  ============  ============
-Setting added to Gear                   ss_hot        tt
-======================================  ============  ============
-none                                    stops         stops
-itl4 = 50                               stops         not run
-maxord = 1 (first-order Gear)           runs on       runs on
-reltol = 5e-4                           runs on       runs on
-gmin = 1e-10                            runs on       runs on
-======================================  ============  ============
+The bench used to stop now and then with 'timestep too small', about 1.4 times per ms of simulated time at Gear and a 3 ns step. Each stop came at the breakpoint where the clock starts to rise, after a few long steps from a quiet state, and no step, however small, converged after it. The sign-off deck of the last release stops so at 47.3906 us at tt every time it is run.
 
-A setting that moves the solver onto other time points passes a given stop, so one pass proves little, and the cause of the stops is not found. The bench therefore ties every node to ground through 1e12 ohm (``.option rshunt``, 1 pA at 1 V against the 3 uA of a DAC resistor), solves with KLU, which solves the same equations as the default solver, integrates with Gear's method at reltol 5e-4 and gmin 1e-10, and starts a stopped run again as above. Gear's method takes 73 time points a cycle where the trapezoidal rule takes about 51. A truncation-error tolerance of 25 in place of 7 (``trtol``) cut the Newton iterations by 21 % on 200 cycles at tt, with the current and swings the same to three digits, but runs with it stopped sooner (at 4, 15 and 28 us), so the bench keeps 7.
+The cause lies in how ngspice drives the kit's compiled PSP models. A model loaded through OSDI takes its terminal voltages from the previous Newton iterate (``prev_solve``, ngspice's ``CKTrhsOld``) and ignores the predictor mode in which ngspice's built-in models extrapolate their voltages from the accepted time points. When a Newton iteration fails, ngspice cuts the step by 8 and iterates again, but it starts from the failed iterate. PSP has no limiting of its own Newton steps, so a failed iteration can leave its iterate far off, or not a number, and every shorter step then starts from the same point and fails too. With ``set ngdebug`` ngspice reports nodes that are not a number in the first iterations of the operating point of the modulator and of an inverter chain, and a chain of ngspice's built-in BSIM4 never stops. So a stop is one Newton iteration that fails at a clock edge, after a step long enough that the edge moves the solution far from the previous point.
 
-The bench's solver settings are ``solver`` of ``[benches.sndr]``. The ideal ngspice model of the loop was run with them, and with first-order Gear added, at the 3 ns step against the trapezoidal rule at 0.5 ns, over four phases (``tests/test_agreement.py``): the mean SQNR differs by -0.38 dB and +0.14 dB against the 0.5 dB limit.
+The remedy within the bench is a shorter maximum step, which bounds the steps between the clock edges. The inverter chain of ``tests/cases/inverter_chain.sp`` (twenty logic-size inverters on the bench's clock, 1 and 2 um wide, 0.13 um long) reproduces the stop in about 1.5 s:
+
+===========================================  ============  ====================================
+Setting                                      Maximum step  Result
+===========================================  ============  ====================================
+Gear                                         3 ns          stops at 78.075 ns (third rising edge)
+Gear, reltol 5e-4, gmin 1e-10                3 ns          stops at 78.075 ns
+Gear                                         2.9, 2.5, 2 and 1 ns   6400 cycles (200 us), no stop
+Gear, reltol 5e-4, gmin 1e-10                2.5 and 2 ns  16 cycles, no stop (the test)
+Gear with reltol 1e-4, trtol 1 or chgtol 1e-16  3 ns          no stop at 78 ns
+Gear with abstol 1e-10, vntol 1e-7, gmin 1e-10, itl4 200, rshunt 1e9 or KLU   3 ns   stops at 78.075 ns
+===========================================  ============  ====================================
+
+``tests/test_solver_stops.py`` keeps the chain: it must stop at plain Gear and 3 ns, and pass at both settings of the bench. The chain has no ibias node and no noise breakpoints, so its pass is weak evidence for the modulator, and the stop count over the modulator's own runs below is what the settings are judged by.
 
 The OTA tail fault
 ------------------

@@ -12,26 +12,41 @@ from simdeltaclock.config import ROOT, SpecError, load_design, load_spec
 
 
 def test_tone_and_window_by_hand():
-    print("the tone, the clock and the recorded window of the sndr bench", flush=True)
+    print("the tone, the clock and the recorded window of the sndr bench's short form", flush=True)
     values = sndr.context(load_spec(), load_design())
     # -6 dBFS of a 0.6 V differential peak is 0.3 * 10^(-6/20) = 0.15036 V on each side
     assert values["tone"]["amplitude_v"] == pytest.approx(0.3 * 10 ** (-6 / 20))
-    # bin 13 of 8192 at 32 MHz
-    assert values["tone"]["frequency_hz"] == pytest.approx(13 * 32e6 / 8192)
-    period = 1 / 32e6
-    assert values["record"]["start_s"] == pytest.approx(512.75 * period)
-    assert values["record"]["stop_s"] - values["record"]["start_s"] == pytest.approx(8191 * period)
+    # bin 7 of 4096 at 32 MHz
+    assert values["tone"]["frequency_hz"] == pytest.approx(7 * 32e6 / 4096)
+    period_ns = 1e9 / 32e6
+    assert values["record"]["start_s"] * 1e9 == pytest.approx(128.75 * period_ns)
+    assert (values["record"]["stop_s"] - values["record"]["start_s"]) * 1e9 == pytest.approx(4095 * period_ns)
     # the clock's rising edge is half way up at Ts / 2 and its falling edge at Ts
-    clock = values["clock"]
-    assert clock["delay_s"] + clock["edge_s"] / 2 == pytest.approx(period / 2)
-    assert clock["delay_s"] + clock["edge_s"] + clock["high_s"] + clock["edge_s"] / 2 == pytest.approx(period)
+    clock = {key: value * 1e9 for key, value in values["clock"].items()}
+    assert clock["delay_s"] + clock["edge_s"] / 2 == pytest.approx(period_ns / 2)
+    assert clock["delay_s"] + clock["edge_s"] + clock["high_s"] + clock["edge_s"] / 2 == pytest.approx(period_ns)
+
+
+def test_long_form_and_phase_by_hand():
+    print("the long form's record and tone, at its second phase", flush=True)
+    spec = load_spec()
+    values = sndr.context(spec, load_design(), "long", 90.0)
+    assert values["sndr"]["cycles"] == 16384 and values["sndr"]["tone_bin"] == 29
+    assert values["tone"]["frequency_hz"] == pytest.approx(29 * 32e6 / 16384)
+    assert values["tone"]["phase_deg"] == 90.0
+    # the settling is the same in both forms
+    assert values["record"]["start_s"] * 1e9 == pytest.approx(128.75 * 1e9 / 32e6)
+    text = sndr_run.deck_text(spec, load_design(), "long", 90.0)
+    assert re.search(r"^vinp inp 0 sin\(0\.6 1\.503562e-01 5\.664062500e\+04 0 0 90\)$", text, re.MULTILINE)
+    assert "16384 recorded cycles (long form)" in text.splitlines()[0]
 
 
 @pytest.mark.parametrize("field, value, words", [
-    ("cycles", 8000, "power of two"),
+    ("cycles", 4000, "power of two"),
     ("tone_bin", 15, "prime"),
-    ("tone_bin", 67, "in band"),
+    ("tone_bin", 37, "in band"),
     ("level_dbfs", "low", "level_dbfs"),
+    ("phase_deg", "early", "phase_deg"),
     ("solver", "method gear", "solver"),
     ("solver", 7, "solver"),
 ])
@@ -49,6 +64,52 @@ def test_missing_bench_table_fails():
     del spec["benches"]["sndr"]
     with pytest.raises(SpecError, match="benches.sndr"):
         sndr.context(spec, load_design())
+    with pytest.raises(SpecError, match="benches.sndr"):
+        sndr.plan(spec)
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"long": None}, "long.*missing"),
+    ({"long": {"tone_bin": 29, "cycles": 16384, "phases_deg": []}}, "phases_deg"),
+    ({"long": {"tone_bin": 29, "cycles": 16384, "phases_deg": ["zero"]}}, "phases_deg"),
+    ({"long": {"tone_bin": 30, "cycles": 16384, "phases_deg": [0.0]}}, "prime"),
+])
+def test_bad_long_form_names_its_field(change, words):
+    print(f"a long form with {change}", flush=True)
+    spec = copy.deepcopy(load_spec())
+    spec["benches"]["sndr"].update(change)
+    if change["long"] is None:
+        del spec["benches"]["sndr"]["long"]
+    with pytest.raises(SpecError, match=words):
+        sndr.context(spec, load_design(), "long")
+    with pytest.raises(SpecError, match="form"):
+        sndr.context(load_spec(), load_design(), "medium")
+
+
+def test_plan_is_the_bench_setting_then_its_rerun():
+    print("the bench's setting and its single rerun", flush=True)
+    settings = load_spec()["benches"]["sndr"]
+    plan = sndr.plan(load_spec())
+    assert [name for name, _, _ in plan] == ["bench", "rerun"]
+    assert plan[0][1:] == (settings["step_ns"], settings["solver"])
+    assert plan[1][1:] == (settings["rerun_step_ns"], settings["rerun_solver"])
+
+
+@pytest.mark.parametrize("field, value, words", [
+    ("step_ns", 0.0, "step_ns"),
+    ("rerun_step_ns", 10.5, "rerun_step_ns"),
+    ("rerun_solver", "maxord 1", "rerun_solver"),
+    ("rerun_solver", None, "rerun_solver"),
+])
+def test_bad_plan_names_its_field(field, value, words):
+    print(f"a plan with {field} = {value!r}", flush=True)
+    spec = copy.deepcopy(load_spec())
+    if value is None:
+        del spec["benches"]["sndr"][field]
+    else:
+        spec["benches"]["sndr"][field] = value
+    with pytest.raises(SpecError, match=words):
+        sndr.plan(spec)
 
 
 def test_deck_counts_every_pin_in_the_current():
@@ -70,20 +131,21 @@ def test_bench_runs_its_command():
     assert bench["cell"] == "modulator"
 
 
-# the command's fresh starts, with ngspice stood in for
+# the command's single rerun, with ngspice stood in for
 
-TEXT = "* sndr\nvdd vdd 0 {vdd}\n.option rshunt=1e12 klu method=gear\n.control\ntran 3.125e-08 2.7e-04 1.6e-05 3.0n\n.endc\n.end\n"
+TEXT = "* sndr\nvdd vdd 0 {vdd}\n.option rshunt=1e12 klu method=gear\n.control\ntran 3.125e-08 1.3e-04 4.0e-06 2.5n\n.endc\n.end\n"
+PLAN = [("bench", 2.5, "method=gear reltol=5e-4"), ("rerun", 2.0, "method=gear reltol=2e-4")]
 
 
-def test_deck_takes_the_cells_the_step_and_the_options(tmp_path):
-    print("the command's deck at a 2.9 ns step with first-order Gear", flush=True)
-    text = sndr_run.deck_at(TEXT, tmp_path / "cells.spice", 2.9, "maxord=1")
+def test_deck_takes_the_cells_the_step_and_the_solver(tmp_path):
+    print("the command's deck at a 2 ns step with other solver options", flush=True)
+    text = sndr_run.deck_at(TEXT, tmp_path / "cells.spice", 2.0, "method=gear reltol=2e-4")
     assert f".include {tmp_path / 'cells.spice'}" in text
-    assert "tran 3.125e-08 2.7e-04 1.6e-05 2.9n" in text
-    assert ".option rshunt=1e12 klu method=gear maxord=1\n" in text
+    assert "tran 3.125e-08 1.3e-04 4.0e-06 2n" in text
+    assert ".option rshunt=1e12 klu method=gear reltol=2e-4\n" in text
     for broken in (TEXT.replace("tran", "* no"), TEXT.replace(".option rshunt", "* no")):
         with pytest.raises(sndr_run.BenchError):
-            sndr_run.deck_at(broken, tmp_path / "cells.spice", 2.9)
+            sndr_run.deck_at(broken, tmp_path / "cells.spice", 2.0, "method=gear")
 
 
 def stand_in(outcomes):
@@ -99,40 +161,61 @@ def stand_in(outcomes):
     return run, calls
 
 
-STOP = spice.SimulationError("ngspice reported 1 error line(s):\n  doAnalyses: TRAN:  Timestep too small; time = 1.2e-04, timestep = 3.75e-21")
+def stop(time, node):
+    return spice.SimulationError(
+        f"ngspice reported 1 error line(s):\n  doAnalyses: TRAN:  Timestep too small; time = {time}, timestep = 3.75e-21: trouble with node \"{node}\""
+    )
 
 
-def test_stopped_run_starts_again_at_a_shorter_step(tmp_path, monkeypatch):
-    print("a run that stops twice and finishes at the third attempt", flush=True)
-    run, calls = stand_in([STOP, STOP, "finished"])
+def test_first_run_that_finishes_makes_the_figure(tmp_path, monkeypatch):
+    print("a run that finishes at the bench's setting is not run again", flush=True)
+    run, calls = stand_in(["finished"])
     monkeypatch.setattr(spice, "run", run)
-    result, number = sndr_run.attempts(tmp_path, "* header\n", tmp_path / "cells.spice", TEXT, 1)
-    assert (result, number) == ("finished", 3)
-    assert "2.9n" in calls[1] and "maxord=1" not in calls[1]
-    assert "2.8n" in calls[2] and "maxord=1" not in calls[2]
+    assert sndr_run.attempts(tmp_path, "* header\n", tmp_path / "cells.spice", TEXT, 1, PLAN) == ("finished", "bench")
+    assert len(calls) == 1 and "2.5n" in calls[0] and "reltol=5e-4" in calls[0]
 
 
-def test_every_attempt_stopped_fails(tmp_path, monkeypatch):
-    print("a corner where every attempt stops, the last with first-order Gear", flush=True)
-    run, calls = stand_in([STOP] * len(sndr_run.ATTEMPTS))
+def test_stopped_run_is_run_once_more_at_the_rerun_setting(tmp_path, monkeypatch, capsys):
+    print("a run that stops once and finishes at the rerun setting", flush=True)
+    run, calls = stand_in([stop("4.73906e-05", "ibias"), "finished"])
     monkeypatch.setattr(spice, "run", run)
-    with pytest.raises(sndr_run.BenchError, match="every attempt"):
-        sndr_run.attempts(tmp_path, "* header\n", tmp_path / "cells.spice", TEXT, 1)
-    assert len(calls) == len(sndr_run.ATTEMPTS)
-    assert "maxord=1" in calls[-1]
+    assert sndr_run.attempts(tmp_path, "* header\n", tmp_path / "cells.spice", TEXT, 1, PLAN) == ("finished", "rerun")
+    assert "2n" in calls[1] and "reltol=2e-4" in calls[1] and "reltol=5e-4" not in calls[1]
+    printed = capsys.readouterr().out
+    assert "stopped with 'timestep too small' at 4.73906e-05 s, node ibias" in printed
+    assert "run 2 at the rerun setting" in printed
 
 
-def test_other_error_is_not_tried_again(tmp_path, monkeypatch):
+def test_run_that_stops_twice_fails_with_both_places(tmp_path, monkeypatch):
+    print("a corner whose run stops at both settings", flush=True)
+    run, calls = stand_in([stop("4.73906e-05", "ibias"), stop("9.1e-05", "xdut.x1p"), "never asked"])
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(sndr_run.BenchError, match=r"bench setting at 4.73906e-05 s, node ibias; rerun setting at 9.1e-05 s, node xdut.x1p"):
+        sndr_run.attempts(tmp_path, "* header\n", tmp_path / "cells.spice", TEXT, 1, PLAN)
+    assert len(calls) == 2
+
+
+def test_stop_without_time_or_node_still_fails(tmp_path, monkeypatch):
+    print("a stop whose message names no time and no node", flush=True)
+    bare = spice.SimulationError("ngspice reported 1 error line(s):\n  Timestep too small")
+    run, calls = stand_in([bare, bare])
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(sndr_run.BenchError, match="an unknown time, node unknown"):
+        sndr_run.attempts(tmp_path, "* header\n", tmp_path / "cells.spice", TEXT, 1, PLAN)
+
+
+def test_other_error_is_not_run_again(tmp_path, monkeypatch):
     print("a run that fails for another reason", flush=True)
     run, calls = stand_in([spice.SimulationError("ngspice reported 1 error line(s):\n  Error: unknown subckt"), "finished"])
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError, match="unknown subckt"):
-        sndr_run.attempts(tmp_path, "* header\n", tmp_path / "cells.spice", TEXT, 1)
+        sndr_run.attempts(tmp_path, "* header\n", tmp_path / "cells.spice", TEXT, 1, PLAN)
     assert len(calls) == 1
 
 
-def test_command_outside_signoff_fails(monkeypatch):
-    print("the command without the folder, header and netlist of signoff", flush=True)
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+def test_command_outside_signoff_without_a_corner_fails(monkeypatch):
+    print("the command without the folder, header and netlist of signoff and without --corner", flush=True)
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
-    assert sndr_run.main() == 1
+    assert sndr_run.main([]) == 1
+    assert sndr_run.main(["--corner", "nocorner"]) == 1

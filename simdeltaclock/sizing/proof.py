@@ -243,15 +243,16 @@ SNDR_TOLERANCE_DB = 3.0
 SIGNOFF = ROOT / "build" / "signoff" / "modulator"
 
 
-def sndr_prediction(spec, design, corner="tt"):
+def sndr_prediction(spec, design, corner="tt", form="short", phases_deg=None):
     """Behavioural SQNR at the sndr bench's level, tone, record and settling, with the loop that the design file
-    builds at the corner's RC and each OTA's predicted DC gain and GBW in the loop at that corner."""
+    builds at the corner's RC and each OTA's predicted DC gain and GBW in the loop at that corner. With phases_deg,
+    a list of SQNRs, one a tone phase."""
     from simdeltaclock.bench import fft, sndr
     from simdeltaclock.loop import behave, delay, report
 
     modulator = spec["modulator"]
     fs_hz, bw_hz = float(modulator["fs_hz"]), float(modulator["bw_hz"])
-    bench = sndr.context(spec, design)["sndr"]
+    bench = sndr.context(spec, design, form)["sndr"]
     loop = delay.from_design(report.build(spec, ROOT / "design" / "spec.toml").loops[modulator["stf"]], design, fs_hz)
     unit = design["resistor"]
     values = passives.measure(list(size.corner_temperatures()), unit["w_um"], unit["l_um"], folder=RUNS / "sndr" / "passives")
@@ -259,9 +260,12 @@ def sndr_prediction(spec, design, corner="tt"):
     points = [next(point for point in predict(spec, design, cell, corners) if point.corner == corner) for cell in ("ota1", "ota2")]
     gains = [10 ** (point.dc_gain_db / 20) for point in points]
     gbws = [point.gbw_hz for point in points]
-    run = behave.tone(loop, fs_hz, bench["cycles"], float(bench["level_dbfs"]), bench["tone_bin"], settle=bench["settle_cycles"],
-                      rc_scale=values[corner].rc_ratio, dc_gain=gains, gbw_hz=gbws)
-    return fft.sndr(run.bits, fs_hz, bw_hz, bench["tone_bin"]).sndr_db, points
+    results = []
+    for phase in [0.0] if phases_deg is None else phases_deg:
+        run = behave.tone(loop, fs_hz, bench["cycles"], float(bench["level_dbfs"]), bench["tone_bin"], settle=bench["settle_cycles"],
+                          phase=math.radians(phase), rc_scale=values[corner].rc_ratio, dc_gain=gains, gbw_hz=gbws)
+        results.append(fft.sndr(run.bits, fs_hz, bw_hz, bench["tone_bin"]).sndr_db)
+    return (results[0] if phases_deg is None else results), points
 
 
 def signed_off_sndr(folder=SIGNOFF, corner="tt", row="peak_sndr"):

@@ -1,4 +1,4 @@
-* sndr: the modulator with a {{ sndr.level_dbfs }} dBFS tone in bin {{ sndr.tone_bin }}, {{ sndr.settle_cycles }} settling and {{ sndr.cycles }} recorded cycles
+* sndr: the modulator with a {{ sndr.level_dbfs }} dBFS tone in bin {{ sndr.tone_bin }} at {{ tone.phase_deg }} deg, {{ sndr.settle_cycles }} settling and {{ sndr.cycles }} recorded cycles ({{ sndr.form }} form)
 
 * supplies, references and bias from ideal sources
 vdd vdd 0 {vdd}
@@ -9,16 +9,16 @@ ib 0 ibias {{ modulator.ibias_ua }}u
 
 * Solver settings (doc/modulator.rst). Tie every node to ground through 1e12 ohm, 1 pA at 1 V against the 3 uA of
 * a DAC resistor: without it the operating point failed at ss_cold. KLU solves the same equations as the default
-* solver, faster. ngspice stops now and then with 'timestep too small' while the comparator decides; the solver of
-* [benches.sndr] passed the stops that were run again, and simdeltaclock.bench.sndr_run starts a stopped run again.
+* solver, faster. The maximum step of the tran line bounds the steps between clock edges, because a Newton iteration
+* of the kit's compiled models that fails there is never recovered (doc/modulator.rst, Solver stops).
 .option rshunt=1e12 klu {{ sndr.solver }}
 
 * clock rising at the middle of each period, falling at its end
 vclk clk 0 pulse(0 {vdd} {{ "%.6e" | format(clock.delay_s) }} {{ "%g" | format(clock.edge_s) }} {{ "%g" | format(clock.edge_s) }} {{ "%.6e" | format(clock.high_s) }} {{ "%.6e" | format(clock.period_s) }})
 
 * differential tone about vcm, coherent in the record
-vinp inp 0 sin({{ modulator.vcm }} {{ "%.6e" | format(tone.amplitude_v) }} {{ "%.9e" | format(tone.frequency_hz) }})
-vinn inn 0 sin({{ modulator.vcm }} {{ "%.6e" | format(-tone.amplitude_v) }} {{ "%.9e" | format(tone.frequency_hz) }})
+vinp inp 0 sin({{ modulator.vcm }} {{ "%.6e" | format(tone.amplitude_v) }} {{ "%.9e" | format(tone.frequency_hz) }} 0 0 {{ "%g" | format(tone.phase_deg) }})
+vinn inn 0 sin({{ modulator.vcm }} {{ "%.6e" | format(-tone.amplitude_v) }} {{ "%.9e" | format(tone.frequency_hz) }} 0 0 {{ "%g" | format(tone.phase_deg) }})
 
 xdut inp inn clk out vrefp vrefn vcm ibias vdd 0 modulator
 
