@@ -32,7 +32,7 @@ Netlist                             Transistors   Max step     Seconds per 1000 
 modulator schematic, Gear           110           3 ns         219.5 (222.3, 229.9)      617
 ==================================  ============  ===========  ========================  ======================
 
-The ideal model took 0.36 s per 1000 cycles (least of three). One sndr run of 8704 cycles therefore costs about 32 minutes of one core on a loaded machine; the five runs of the sign-off above took 32 to 36 minutes each, five at a time. Gear's method takes about 73 time points a cycle where the trapezoidal rule takes about 51, but the trapezoidal rule stopped every 10 to 100 us (``doc/modulator.rst``). Of the levers measured on 200 cycles at tt (Newton iterations set the cost; trtol and the step were tried with Gear, KLU with the trapezoidal rule):
+The ideal model took 0.36 s per 1000 cycles (least of three). One sndr run of the earlier 8704 cycles therefore cost about 32 minutes of one core on a loaded machine; the five runs of the sign-off above took 32 to 36 minutes each, five at a time. Gear's method takes about 73 time points a cycle where the trapezoidal rule takes about 51, but the trapezoidal rule stopped every 10 to 100 us (``doc/modulator.rst``). Of the levers measured on 200 cycles at tt (Newton iterations set the cost; trtol and the step were tried with Gear, KLU with the trapezoidal rule):
 
 ==========================================================  ===================  =================================================
 Setting                                                     Iterations           Kept
@@ -41,6 +41,16 @@ KLU in place of the default solver                          same, 24 % faster   
 trtol 25 in place of 7 with Gear                            -21 %                no: the runs stopped sooner (4, 15 and 28 us)
 a 6 ns maximum step                                         -3 % time points     no
 ==========================================================  ===================  =================================================
+
+The bench now runs its short form at a 2 ns step (``doc/modulator.rst``). The same command at that step, least of three runs, made while only the OTA tail fault's sndr run of a CI sign-off shared the machine (load average about 2 to 3), gave:
+
+==================================  ============  ===========  ========================  ======================
+Netlist                             Transistors   Max step     Seconds per 1000 cycles   Ratio to ideal model
+==================================  ============  ===========  ========================  ======================
+modulator schematic, Gear           110           2 ns         359.2                     855
+==================================  ============  ===========  ========================  ======================
+
+The ideal model took 0.42 s per 1000 cycles (least of three). A run made earlier at 2 ns, with thirteen ngspice runs on the machine's eight logical cores (load average 13 to 14), gave 718.4 s, about twice as much, so the figure depends strongly on the load. The 2 ns step takes about 82 time points a cycle (337894 saved points over 4096 recorded cycles in the solver runs of ``doc/modulator.rst``). At 359.2 s per 1000 cycles a short-form run of 4224 cycles costs about 25 minutes of one core.
 
 The cost still grows with the device count, and the digital cells are 58 of the 110 instances. ``review:R8`` stays open.
 
@@ -66,7 +76,13 @@ Run                                    Commit      Cores      Virtual environmen
 ``taskset -c 0,1 bash .ci/run``        c9cb06f     2          36 s                                  434 s        stopped
 =====================================  ==========  =========  ====================================  ===========  ========
 
-The last four runs hold the sndr bench. The runs of ee06b1b and 8668515 had the bench's earlier settings, Gear alone and three attempts, and were stopped by hand once ss_hot of 8668515 had stopped with 'timestep too small' at all three (``doc/modulator.rst``), which fails the sign-off. The runs of c9cb06f ran side by side, on cores 2 to 7 and 0 to 1 of this machine. In the one on six cores, every sndr run that finished at its first attempt took 38 minutes, five at a time; tt and ss_hot stopped at 47 us, and their second attempt, then with first-order Gear, ran past the runner's 3600 s time-out, so its sign-off ended with an error after 3928 s of spec and the run failed. The run on two cores failed at tt and ss_hot in the same way and was stopped by hand at the end of the session, with ss_cold and ff_hot running in its second round.  The sign-off runs the five corners at once and the OTA tail fault's run after them, so on 8 cores CI takes at least two sndr runs, about 80 minutes with pytest, over the 60 minutes of the budget. On 2 cores the five corners and the fault take four rounds, well over two hours. Both stand in ``signoff/pending`` as ``budget:ci_eight_cores`` and ``budget:ci_two_cores``.
+The runs from ee06b1b to c9cb06f hold the sndr bench of 8704 cycles. The runs of ee06b1b and 8668515 had the bench's earlier settings, Gear alone and three attempts, and were stopped by hand once ss_hot of 8668515 had stopped with 'timestep too small' at all three (``doc/modulator.rst``), which fails the sign-off. The runs of c9cb06f ran side by side, on cores 2 to 7 and 0 to 1 of this machine. In the one on six cores, every sndr run that finished at its first attempt took 38 minutes, five at a time; tt and ss_hot stopped at 47 us, and their second attempt, then with first-order Gear, ran past the runner's 3600 s time-out, so its sign-off ended with an error after 3928 s of spec and the run failed. The run on two cores failed at tt and ss_hot in the same way and was stopped by hand at the end of the session, with ss_cold and ff_hot running in its second round.  The sign-off runs the five corners at once and the OTA tail fault's run after them, so on 8 cores CI takes at least two sndr runs, about 80 minutes with pytest, over the 60 minutes of the budget. On 2 cores the five corners and the fault take four rounds, well over two hours. Both stand in ``signoff/pending`` as ``budget:ci_eight_cores`` and ``budget:ci_two_cores``.
+
+The short form (128 settling and 4096 recorded cycles, 4224 in all) halves every sndr run, and the bench runs a stopped run once more at its rerun setting instead of up to four times. The CI run of 1b8080a (``bash .ci/run`` on a fresh clone with an empty HOME, all 8 cores) took 5546 s: 82 s for the virtual environment, about 100 s for the tables and netlists, 390.9 s of pytest, 3763 s of spec in the sign-off and 1236 s of faults. It ran beside solver runs of ``doc/modulator.rst`` (four to nine other ngspice runs until about 21:00, load average 12 to 15), so an sndr run took about 40 minutes. Of the five corners, tt, ss_hot and ff_hot finished at the bench's setting, ss_cold stopped at 102 us and finished at the rerun setting, which set the spec's time, and ff_cold stopped at both. The OTA tail fault's run finished at the bench's setting in the 1236 s of the faults check, alone on the machine but for the cost runs above. That run ended with ``SIGNOFF FAIL``, because ff_cold's missing figure left the items ``peak_sndr/schematic`` and ``current/schematic`` without a value and without a pending row, and signoff then keeps no value of either row. Both items now have their rows in ``signoff/pending``, and ``simdeltaclock proof-sndr`` reads the tt figure from the tt run's log when the row kept no value (``doc/proof.rst``).
+
+The sndr runs are deterministic: the same deck stops at the same time on every run. On this machine without other runs, the same sign-off takes about 47 minutes of spec (ss_cold's run to 102 us and its rerun, at about 12 s per us of simulated time) and about 21 minutes of faults, so CI takes about 80 minutes, and about 60 minutes where no corner needs its rerun. ``budget:ci_eight_cores`` stays in ``signoff/pending`` until a run shows 60 minutes. The run on 2 cores (``taskset -c 0,1``) was not made this time. At about 25 minutes a run, two at a time, the five corners with ss_cold's rerun take about 75 minutes and the OTA tail fault about 22 more, so CI would take about 110 minutes on 2 cores, close to the 120 minutes after which a submission cannot land. ``budget:ci_two_cores`` keeps that estimate until it is measured.
+
+pytest took 390.9 s in that CI run against 434 s in the runs of c9cb06f, and 249.7 s against 711.8 s when both were run serially on this machine at a load average of 11 to 20. The ngspice runs of the sizing and of the tests now run in threads, one per core, the behavioural loops in forked processes, and OpenBLAS keeps to one thread, which made one behavioural tone four times faster (1.11 s against 0.28 s). The regeneration of ``design/modulator.toml`` in ``tests/test_size.py`` went from 155.9 s to 33.8 s, the 200 ideal ramps of ``tests/test_overload.py`` from 72.6 s to 5.7 s, and the ideal-model test of the first-order Gear fallback (75.6 s) went with the fallback.
 
 Before the sndr bench, most of the time went to the agreement tests of the ideal model (about 3 minutes, see below), to the regeneration of ``design/modulator.toml`` and to installing the Python packages. Building both OTAs' layouts takes about 7 s, and ``signoff run signoff/modulator.toml`` about 45 s on 8 cores (DRC 15 s, LVS and extraction 2 s each, both ota benches at five corners and 30 mismatch seeds 16 s, and the eld_sign fault 25 s). Every transient bench that is added later must set ``minutes`` in its ``[[bench]]`` entry from a measured run, and its time must be added to this page.
 
@@ -89,28 +105,18 @@ The 18 tables cost about 77 core-seconds in all, 3.6 to 5.0 s each on an idle co
 Maximum step of the transient benches
 -------------------------------------
 
-The transistor-level benches use a maximum step of 3 ns. The step was chosen on the ideal ngspice model of the loop (``doc/loop.rst``, section Ideal ngspice model), whose mean SQNR over four phases of a -6 dBFS tone at 3 ns must lie within 0.5 dB of the mean at 0.5 ns. You can repeat the measurement with ``taskset -c 0,1 python3 -m pytest -q tests/test_agreement.py``, whose test ``test_three_ns_step_against_half_ns`` printed the figures below on this machine. Each run holds 512 settling cycles and 32768 cycles, and two runs share the two cores.
+The ideal ngspice model of the loop (``doc/loop.rst``, section Ideal ngspice model) shows that a 3 ns step resolves the loop's own dynamics: its mean SQNR over four phases of a -6 dBFS tone at 3 ns lies within 0.5 dB of the mean at 0.5 ns. ``tests/test_agreement.py`` runs every ideal-model run that its tests need at once, one ngspice run per core, and the CI run of 1b8080a (``bash .ci/run``, 8 cores) printed:
 
-==========  ================  ==========  ================  ==========
-Phase       SQNR at 3 ns      Seconds     SQNR at 0.5 ns    Seconds
-==========  ================  ==========  ================  ==========
-0           70.06 dB          19.3        70.54 dB          47.2
-pi/2        70.28 dB          20.6        70.28 dB          50.8
-pi          69.42 dB          22.6        70.18 dB          50.2
-3 pi/2      68.52 dB          18.1        68.55 dB          55.9
-mean        69.57 dB                      69.89 dB
-==========  ================  ==========  ================  ==========
+==========  ================  ================  ==========================
+Phase       SQNR at 3 ns      SQNR at 0.5 ns    SQNR at the bench's 2 ns
+==========  ================  ================  ==========================
+0           70.06 dB          70.54 dB          69.59 dB
+pi/2        70.28 dB          70.28 dB          70.28 dB
+pi          69.42 dB          70.18 dB          69.87 dB
+3 pi/2      68.52 dB          68.55 dB          68.51 dB
+mean        69.57 dB          69.89 dB          69.56 dB
+==========  ================  ================  ==========================
 
-The means differ by 0.32 dB. At phases pi/2 and 3 pi/2 the two steps give nearly the same bit stream and the same SQNR. At phases 0 and pi the bit streams part after 642 cycles, because the trapezoidal rule at 3 ns leaves x2 a few 1e-6 per cycle off, and the SQNRs then differ by the spread of two runs of the same loop. The ideal model costs 0.6 s per 1000 cycles at 3 ns and 1.5 s at 0.5 ns.
+The 3 ns mean lies 0.32 dB under the 0.5 ns mean, and so does the bench's solver at 2 ns (Gear, reltol 5e-4, gmin 1e-10), against the limit of 0.5 dB. Where the runs differ, the bit streams part after 642 cycles, and the SQNRs then differ by the spread of two runs of the same loop.
 
-The ideal model only shows that 3 ns resolves the loop's own dynamics. A transistor-level bench still takes shorter steps wherever its devices need them, and the cost table above was measured at the same 3 ns.
-
-The tests of the ideal model add about 3 minutes to pytest on 2 cores. ``tests/test_ideal_model.py`` takes under a second.
-
-=========================================================  ==========
-Test of ``tests/test_agreement.py``                        Seconds
-=========================================================  ==========
-``test_sqnr_agrees_over_four_phases``, 3 ns tones          44
-``test_maximum_stable_input_agrees``, four ramps           23
-``test_three_ns_step_against_half_ns``, 0.5 ns tones       107
-=========================================================  ==========
+The ideal model only shows that the step resolves the loop. The sndr bench's settings are chosen and qualified on the circuit itself (``doc/modulator.rst``, How signoff runs it and Solver stops), because its cost and its stops depend on the transistors.

@@ -157,11 +157,11 @@ The first whole-modulator transients read 66.6 dB at tt and 61.9 dB at ss_hot wi
    * - U3
      - One 4096-point record scatters by 1.39 dB (1st percentile 2.76 dB under the mean), so a design at 61.5 dB fails one of five corners about half the time, and a proof against a four-phase mean misses too often.
      - At least 3 dB of margin on the long form at every corner, and the proof judged against the 1st to 99th percentile of behavioural 4096-point records, widened by 3 dB.
-     - The long form exists (``make corners``, ``doc/modulator.rst``). The margin on the long form and the percentile proof are pending ``review:U3``.
+     - The long form exists (``make corners``, ``doc/modulator.rst``) but has not been run at transistor level. The margin on the long form and the percentile proof are pending ``review:U3``.
    * - U4
      - The bench's tolerance was qualified on the ideal model, whose nodes sit near 0 V, while reltol 5e-4 allows about 0.3 mV of Newton error at the 0.6 V virtual grounds.
      - The settings are qualified on the circuit against reltol 1e-5, vntol 1e-8 and a 1 ns step, on the sampled states until the bit streams part and on the in-band floor over four phases.
-     - ``doc/scripts/solver_qualification.py`` at tt, with its figures in ``doc/modulator.rst`` (Solver settings).
+     - ``doc/scripts/solver_qualification.py`` at tt, with its figures in ``doc/modulator.rst`` (Solver qualification). The run is not complete, so the case is pending ``review:U4``.
    * - U5
      - The CI table charged a run as if it had an idle core, 142 s per 1000 cycles against the 219.5 s measured with one process per core, and so came to about 120 minutes on 2 cores at 144 transistors.
      - Costs are taken as CI runs them, the overload ramp starts at -4.5 dBFS, the modulator aims at 100 extracted transistors, and the 2-core time stays a ``budget:`` row until it is met.
@@ -169,7 +169,7 @@ The first whole-modulator transients read 66.6 dB at tt and 61.9 dB at ss_hot wi
    * - U6
      - The bench stopped about 1.4 times per ms of simulated time and CI simulates about 2 ms, so under a rule of no rerun a clean CI had a probability of about 5 %.
      - The cause is looked for on the bench itself. Until it is removed, one rerun from t = 0 at a second qualified setting is allowed, counted in the budget and printed, and a fault counts only where its run printed a figure under the limit.
-     - ``simdeltaclock.bench.sndr_run`` and ``tests/test_sndr_bench.py``, the inverter chain of ``tests/test_solver_stops.py``, and the stop count over the runs of ``doc/modulator.rst``.
+     - ``simdeltaclock.bench.sndr_run`` and ``tests/test_sndr_bench.py`` (one printed rerun), the inverter chain of ``tests/test_solver_stops.py``, and the stops over the runs of ``doc/modulator.rst`` (Solver stops). The cause is not removed, so the case is pending ``review:U6``.
    * - U7
      - Compensating the middle corner's delay moves ff_cold's largest pole to 1.07 at 48 % duty, and the duty-limit runs were planned at ss_hot only.
      - The duty window is derived on the compensated loop at each corner's own RC and delay, and the duty-limit runs are made where the window is narrowest.

@@ -158,24 +158,219 @@ You can run one corner outside signoff with ``.venv/bin/python -m simdeltaclock.
 Solver stops
 ~~~~~~~~~~~~
 
-The bench used to stop now and then with 'timestep too small', about 1.4 times per ms of simulated time at Gear and a 3 ns step. Each stop came at the breakpoint where the clock starts to rise, after a few long steps from a quiet state, and no step, however small, converged after it. The sign-off deck of the last release stops so at 47.3906 us at tt every time it is run.
+The bench stops now and then with 'timestep too small'. Every stop seen comes at or just after the breakpoint where the clock starts to rise, after a few long steps from a quiet state, and no step, however small, converges after it. A stop repeats exactly when the same deck is run again, and any change of a setting moves it. The sign-off deck of the last release stops at 47.3906 us at tt every time.
 
-The cause lies in how ngspice drives the kit's compiled PSP models. A model loaded through OSDI takes its terminal voltages from the previous Newton iterate (``prev_solve``, ngspice's ``CKTrhsOld``) and ignores the predictor mode in which ngspice's built-in models extrapolate their voltages from the accepted time points. When a Newton iteration fails, ngspice cuts the step by 8 and iterates again, but it starts from the failed iterate. PSP has no limiting of its own Newton steps, so a failed iteration can leave its iterate far off, or not a number, and every shorter step then starts from the same point and fails too. With ``set ngdebug`` ngspice reports nodes that are not a number in the first iterations of the operating point of the modulator and of an inverter chain, and a chain of ngspice's built-in BSIM4 never stops. So a stop is one Newton iteration that fails at a clock edge, after a step long enough that the edge moves the solution far from the previous point.
+What is known of the cause comes from ngspice's source and from the runs below. A device compiled through OSDI (the kit's PSP and r3_cmc models) takes its terminal voltages from the previous Newton iterate (``CKTrhsOld``, read in ``src/osdi/osdiload.c`` of ngspice's source) and has no predictor, where ngspice's built-in models extrapolate their voltages from the accepted time points. When a Newton iteration fails, ngspice cuts the step by 8 and iterates again from the failed iterate. A failed iteration that left an iterate far off, or not a number, is therefore never recovered. With ``set ngdebug``, ngspice reports nodes that are not a number in the operating point of the modulator and of the inverter chain below, and a singular matrix at an internal node of an rppd resistor (``n.xdut.xi2.xrcn.nr1#i1``). Raising ``itl4`` to 100 leaves a stop exactly where it was, so the iteration does not converge slowly but diverges. Which device starts the divergence is not found, so the cause is not removed.
 
-The remedy within the bench is a shorter maximum step, which bounds the steps between the clock edges. The inverter chain of ``tests/cases/inverter_chain.sp`` (twenty logic-size inverters on the bench's clock, 1 and 2 um wide, 0.13 um long) reproduces the stop in about 1.5 s:
+The inverter chain of ``tests/cases/inverter_chain.sp`` (twenty logic-size inverters on the bench's clock, 1 and 2 um wide, 0.13 um long) stops the same way in about 1.5 s:
 
-===========================================  ============  ====================================
-Setting                                      Maximum step  Result
-===========================================  ============  ====================================
-Gear                                         3 ns          stops at 78.075 ns (third rising edge)
-Gear, reltol 5e-4, gmin 1e-10                3 ns          stops at 78.075 ns
-Gear                                         2.9, 2.5, 2 and 1 ns   6400 cycles (200 us), no stop
-Gear, reltol 5e-4, gmin 1e-10                2.5 and 2 ns  16 cycles, no stop (the test)
-Gear with reltol 1e-4, trtol 1 or chgtol 1e-16  3 ns          no stop at 78 ns
-Gear with abstol 1e-10, vntol 1e-7, gmin 1e-10, itl4 200, rshunt 1e9 or KLU   3 ns   stops at 78.075 ns
-===========================================  ============  ====================================
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
 
-``tests/test_solver_stops.py`` keeps the chain: it must stop at plain Gear and 3 ns, and pass at both settings of the bench. The chain has no ibias node and no noise breakpoints, so its pass is weak evidence for the modulator, and the stop count over the modulator's own runs below is what the settings are judged by.
+   * - Setting
+     - Max step
+     - Result
+   * - Gear
+     - 3 ns
+     - stops at 78.075 ns, the third rising edge
+   * - Gear, reltol 5e-4, gmin 1e-10
+     - 3 ns
+     - stops at 78.075 ns
+   * - Gear with abstol 1e-10, vntol 1e-7, gmin 1e-10, itl4 200, rshunt 1e9, KLU or maxord 1
+     - 3 ns
+     - stops at 78.075 ns
+   * - Gear with reltol 1e-4, trtol 1, chgtol 1e-16 or cshunt 1e-15, or the trapezoidal rule
+     - 3 ns
+     - no stop at 78 ns
+   * - Gear
+     - 2.9, 2.5, 2 or 1 ns
+     - no stop in 6400 cycles (200 us)
+   * - Gear, reltol 5e-4, gmin 1e-10
+     - 2 ns
+     - no stop in 16 cycles (the test)
+
+``tests/test_solver_stops.py`` keeps the chain: it must stop at plain Gear and 3 ns, and pass at the bench's setting. The chain has no ibias node and no noise breakpoints, and on the modulator a shorter step did not lower the stop rate, so the chain's pass is weak evidence. The settings are judged by their stops on the modulator itself, in the runs of this page (short form, tone phase 0 unless named, schematic netlist):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 34 30
+
+   * - Max step
+     - Other options
+     - Corner
+     - Result
+   * - 2.5 ns
+     - none
+     - tt at 0, 90, 180 and 270 deg
+     - stops at 31.08 and 50.70 us; 180 deg clean; 270 deg clean to 85 us, ended
+   * - 2.5 ns
+     - none
+     - 512 cycles at tt, ss_hot, ss_cold, ff_cold and the tail fault at ff_hot
+     - clean
+   * - 2.5 ns
+     - cshunt 1e-15
+     - tt
+     - stops at 31.42 us
+   * - 2.5 ns
+     - trapezoidal rule
+     - tt
+     - stops at 43.92 us
+   * - 2.5 ns
+     - reltol 1e-4
+     - tail fault at ff_hot
+     - stops at 30.61 us
+   * - 2.5 ns
+     - smooth clock, no breakpoints
+     - tt
+     - stops at 4.20 us
+   * - 2 ns
+     - none
+     - tt at 0, 90, 180 and 270 deg
+     - 0, 90 and 180 deg clean; stops at 52.30 us at 270 deg
+   * - 2 ns
+     - none, the CI run of 1b8080a
+     - tt, ss_hot, ff_hot and the tail fault at ff_hot
+     - clean
+   * - 2 ns
+     - none, the CI run of 1b8080a
+     - ss_cold, ff_cold
+     - stops at 102.21 and 32.08 us
+   * - 3 ns
+     - none, the CI run of 1b8080a
+     - ss_cold, ff_cold (reruns)
+     - ss_cold clean; ff_cold stops at 46.67 us
+   * - 3 ns
+     - none
+     - tt at 0 deg
+     - stops at 40.30 us
+   * - 1 ns
+     - none
+     - tt, ss_hot
+     - clean
+   * - 1 ns
+     - none
+     - ss_cold, ff_cold
+     - stops at 6.64 and 39.11 us
+   * - 1 ns
+     - none, and itl4 100
+     - tail fault at ff_hot
+     - stops at 3.89 us
+   * - 1 ns
+     - cshunt 1e-15
+     - ss_cold
+     - stops at 31.27 us
+   * - 1 ns
+     - smooth clock, no breakpoints
+     - tail fault at ff_hot
+     - stops at 0.28 us
+
+"Clean" means all 4224 cycles, and "ended" a run that was stopped by hand with no solver stop. Every affordable setting stops somewhere: with no other option, over the runs above and the cost runs of ``doc/budget.rst``, 2 ns stopped 3 times in about 1.2 ms of simulated time, 2.5 ns 3 times in about 0.4 ms, 1 ns 3 times in about 0.44 ms and 3 ns 2 times in about 0.2 ms, against about 1.4 stops per ms at 3 ns in the longer runs of the last release. A single short-form run (132 us) therefore stops with a probability of roughly 0.3 at 2 ns. The bench runs at 2 ns, which had the fewest stops per ms here and which the inverter chain passes, and reruns at 3 ns. The stops are deterministic, so a CI run of an unchanged design repeats the same stops and reruns. ``review:U6`` stays in ``signoff/pending`` until the cause is removed.
+
+Solver qualification
+~~~~~~~~~~~~~~~~~~~~
+
+A setting is qualified on the circuit against a reference run at Gear, reltol 1e-5, vntol 1e-8, gmin 1e-10 and a 1 ns step. ``python3 doc/scripts/solver_qualification.py`` runs the short form at tt at four phases of the tone for each setting, writes both integrators' differential outputs at every time point of the record, and compares each run with the reference run of the same phase. The sampled states must agree within 0.1 % of full scale (0.6 mV) until the bit streams part, and the mean in-band floor over the phases must agree within 0.5 dB. ``--read`` compares runs that are already in its folder. These runs were made at tt while other runs shared the machine (load average 12 to 15):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 18 16 18 24
+
+   * - Setting
+     - Phase
+     - SNDR
+     - Floor
+     - Bits part at
+     - Largest x1, x2 difference
+   * - reference
+     - 0
+     - 69.04 dB
+     - -74.97 dBFS
+     - 
+     - 
+   * - reference
+     - 90
+     - 69.54 dB
+     - -75.47 dBFS
+     - 
+     - 
+   * - reference
+     - 180
+     - 67.96 dB
+     - -73.88 dBFS
+     - 
+     - 
+   * - reference
+     - 270
+     - 70.26 dB
+     - -76.19 dBFS
+     - 
+     - 
+   * - bench, 2 ns
+     - 0
+     - 66.77 dB
+     - -72.69 dBFS
+     - record cycle 6
+     - 0.11 %, 0.93 %
+   * - bench, 2 ns
+     - 90
+     - 67.95 dB
+     - -73.87 dBFS
+     - record cycle 5
+     - 0.06 %, 1.5 %
+   * - bench, 2 ns
+     - 180
+     - 68.42 dB
+     - -74.35 dBFS
+     - record cycle 13
+     - 0.03 %, 0.82 %
+   * - bench, 2 ns
+     - 270
+     - stopped at 52.30 us
+     - 
+     - 
+     - 
+   * - Gear, 2.5 ns
+     - 180
+     - 67.51 dB
+     - -73.44 dBFS
+     - record cycle 13
+     - 0.09 %, 0.80 %
+
+The bench's setting fails both tests. Its floor lies 1.14 dB above the reference's over the three phases that both finished, against 0.5 dB, and its states differ from the reference's by up to 1.5 % of full scale by the first recorded cycles, where the bit streams part. The runs save nothing before the record, so the streams may have parted in the settling cycles already. The reference's runs took about three times as long as the bench's (9275 to 9393 s against 2613 to 3202 s on the same loaded machine), which the CI budget cannot hold for every corner and the fault. So the reltol of 5e-4 costs the bench about 1 to 2 dB of SNDR at tt, and the figures of the sign-off are pessimistic by about that much. The rerun setting at 3 ns was started at four phases too, but its runs were stopped by hand (one had stopped at 40.30 us) to free the cores for CI, so it is not qualified. Both stay open under ``review:U4``.
+
+Settling
+~~~~~~~~
+
+The short form settles for 128 cycles before its record. ``python3 doc/scripts/settling.py`` runs the bench for 512 cycles from t = 0 at the bench's setting of the time (Gear at 2.5 ns) and prints the peak of each integrator's differential output (x1, then x2) in blocks of 32 cycles. A block counts as steady when both peaks stay within 1.1 times the largest peak of the run's second half:
+
+======================  ===================  =======================  ========================
+Run                     Steady from cycle    Peaks, cycles 0 to 31    Peaks, cycles 64 to 95
+======================  ===================  =======================  ========================
+tt                      64                   1.18, 1.22 V             0.17, 0.18 V
+ss_hot                  32                   1.04, 1.10 V             0.21, 0.27 V
+ss_cold                 64                   1.06, 1.09 V             0.12, 0.15 V
+ff_cold                 64                   1.30, 1.33 V             0.17, 0.23 V
+tail fault at ff_hot    32                   1.29, 0.56 V             0.60, 0.45 V
+======================  ===================  =======================  ========================
+
+Both integrators leave the rails in the first 32 cycles and are steady by cycle 64 at every corner that was run and under the OTA tail fault, so 128 settling cycles hold twice the time that the loop needs. ff_hot was run only with the fault.
+
+Short and long forms
+~~~~~~~~~~~~~~~~~~~~
+
+One record of 4096 points scatters from phase to phase of the tone. ``python3 doc/scripts/record_scatter.py`` runs the behavioural loop with both OTAs as predicted (``simdeltaclock.sizing.proof.sndr_prediction``) at each form's bin, record and settling:
+
+========  ======  ===========================  ===================================  =======  =========
+Corner    Form    Phases                       SQNR of each                         Mean     Std. dev.
+========  ======  ===========================  ===================================  =======  =========
+tt        short   0, 90, 180, 270 deg          73.78, 72.16, 71.46, 69.47 dB        71.72    1.79
+tt        long    0, 90 deg                    70.59, 70.84 dB                      70.72    0.18
+ss_hot    short   0, 90, 180, 270 deg          67.84, 70.32, 69.22, 70.52 dB        69.48    1.23
+ss_hot    long    0, 90 deg                    70.04, 68.69 dB                      69.37    0.95
+========  ======  ===========================  ===================================  =======  =========
+
+The short form's four records at tt span 4.3 dB, so one short-form figure can lie 2 to 3 dB from the long form's, as the plan's scatter of 1.4 dB a record says. The long form at transistor level (``make corners``) has not been run yet: one long-form run is four times a short one, over two hours on a loaded machine. Its figures, and the comparison of short and long forms at tt and ss_hot, stay open under ``review:U3``.
 
 The OTA tail fault
 ------------------
@@ -192,19 +387,60 @@ sndr bench on the modulator's schematic            68.28 dB        35.14 dB
 
 The behavioural figures come from ``simdeltaclock size`` (the loop report) and from ``simdeltaclock.sizing.proof.sndr_prediction`` at ff_hot on the design file and on a copy with the patch applied; the prediction takes the quarter tail's lower GBW and DC gain, 29.1 MHz and 51.9 dB against 77.7 MHz and 54.0 dB. The bench figures are from a ``signoff run signoff/modulator.toml`` made while this page was written, on the netlists of this design with the sndr bench as a plain deck of the same solver settings (the sound design's from its spec check, the quarter tail's from its faults check). The transistor-level loop loses 33 dB where the behavioural loop loses 7: the small-signal model of the prediction does not see what a quarter of the first stage's current does to the second OTA in a running loop. The fault is caught, by a wide margin.
 
+The sign-off counts the fault only where its run printed a figure under the limit. In the CI run of 1b8080a (short form, 2 ns), the faults check's run at ff_hot finished at the bench's setting and printed 34.38 dB and 284.3 uA (``build/signoff/modulator/faults/ota2_quarter_tail/run/spec/sndr/ff_hot/command.log``, ``rerun = 0``), against 70.45 dB for the sound design at ff_hot in the same run's spec check. ``faults`` passed, so the fault is caught by a figure, not by a stopped run.
+
 Results at five corners
 -----------------------
 
-The figures below are from the sign-off run of CI on commit c9cb06f (``bash .ci/run`` on a fresh clone with ``taskset -c 2-7``, six cores), in its ``build/signoff/modulator/spec/sndr/CORNER/command.log``. They are of the modulator's schematic and hold no transient noise, so sndr_db is the SQNR plus the distortion.
+The figures below are from the sign-off run of CI on commit 1b8080a (``bash .ci/run`` on a fresh clone with an empty HOME, all 8 cores, with four solver runs of this page beside it), in its ``build/signoff/modulator/spec/sndr/CORNER/command.log``. They are of the modulator's schematic, short form, and hold no transient noise, so sndr_db is the SQNR plus the distortion.
 
-==========  ========  ==========  ========  ========  =========  =======
-Corner      SNDR      Current     x1 peak   x2 peak   Offset     Attempt
-==========  ========  ==========  ========  ========  =========  =======
-ss_cold     66.65 dB  339.8 uA    0.169 V   0.181 V   0.59 mV    1
-ff_hot      67.72 dB  380.6 uA    0.172 V   0.184 V   0.44 mV    1
-ff_cold     67.60 dB  384.9 uA    0.239 V   0.281 V   0.15 mV    1
-==========  ========  ==========  ========  ========  =========  =======
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 9 9 9 43
 
-At tt and ss_hot the first attempt stopped 47.4 and 47.1 us into the run, and the second, then with first-order Gear, ran past the 3600 s time-out that the runner had, so that CI failed. First-order Gear is now the last attempt, and the command sets no time-out of its own. The hand run of the sign-off made earlier (Gear alone, the bench as a plain deck, the same netlists) gave 66.59 dB and 363.7 uA at tt, 61.88 dB and 352.7 uA at ss_hot, and 68.28 dB at ff_hot; its ss_cold stopped at 122 us. ss_hot is the tightest corner, 1.9 dB over the limit before any noise is added.
+   * - Corner
+     - SNDR
+     - Current
+     - x1 peak
+     - x2 peak
+     - Offset
+     - Setting that made the figure
+   * - tt
+     - 66.77 dB
+     - 363.9 uA
+     - 0.198 V
+     - 0.219 V
+     - 0.29 mV
+     - bench
+   * - ss_hot
+     - 62.99 dB
+     - 352.8 uA
+     - 0.259 V
+     - 0.310 V
+     - 0.59 mV
+     - bench
+   * - ss_cold
+     - 67.68 dB
+     - 339.8 uA
+     - 0.155 V
+     - 0.173 V
+     - 0.59 mV
+     - rerun; the bench's run stopped at 102.21 us
+   * - ff_hot
+     - 70.45 dB
+     - 380.5 uA
+     - 0.164 V
+     - 0.182 V
+     - 0.59 mV
+     - bench
+   * - ff_cold
+     - none
+     - none
+     - 
+     - 
+     - 
+     - both stopped, the bench's at 32.08 us and the rerun at 46.67 us
 
-Every corner draws 340 to 385 uA, under the specification's 600 uA. The swings are peaks of the differential output over the record, well inside each OTA's linear range (``doc/sizing.rst``).
+ff_cold gave no figure: both its runs stopped, so ``peak_sndr`` and ``current`` fail there and stay in ``signoff/pending`` (``review:U6``). ss_hot is the tightest corner, 3.0 dB over the limit before any noise is added, and one short-form record scatters by about 1.4 dB (Short and long forms). The hand run of the last release's long deck gave 61.88 dB at ss_hot.
+
+Every corner that gave a figure draws 340 to 381 uA, under the specification's 600 uA. The swings are peaks of the differential output over the record, well inside each OTA's linear range (``doc/sizing.rst``).

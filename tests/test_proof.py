@@ -202,6 +202,33 @@ def test_missing_or_garbled_sndr_figure_fails(tmp_path, lines):
         proof.signed_off_sndr(signoff_folder(tmp_path, lines))
 
 
+def sndr_log(folder, corner, text):
+    path = folder / "spec" / "sndr" / corner / "command.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    return folder
+
+
+def test_corner_log_stands_in_when_the_row_kept_no_value(tmp_path):
+    print("a sign-off run whose peak_sndr row kept no value, with the figure in the tt log", flush=True)
+    folder = signoff_folder(tmp_path, ["peak_sndr_fault,ff_hot,70.4,dB,schematic"])
+    sndr_log(folder, "tt", "sndr: run 1 at the bench setting\ncurrent_ua = 363.9\nsndr_db = 66.768\nsignal_dbfs = -5.9\n")
+    assert proof.signed_off_sndr(folder) == pytest.approx(66.768, abs=1e-9)
+    sndr_log(folder, "ss_hot", "sndr_db = 62.985\n")
+    assert proof.signed_off_sndr(folder, "ss_hot") == pytest.approx(62.985, abs=1e-9)
+
+
+@pytest.mark.parametrize("text", [None, "error: both runs stopped\n", "sndr_db = 66.7\nsndr_db = 61.0\n", "sndr_db = high\n",
+                                  "sndr_db = nan\n"])
+def test_missing_or_garbled_corner_log_fails(tmp_path, text):
+    print(f"a row without values and a tt log of {text!r}", flush=True)
+    folder = signoff_folder(tmp_path, [])
+    if text is not None:
+        sndr_log(folder, "tt", text)
+    with pytest.raises(proof.ProofError):
+        proof.signed_off_sndr(folder)
+
+
 def test_sign_off_run_without_its_report_fails(tmp_path):
     print("values of a sign-off run without report.json", flush=True)
     folder = signoff_folder(tmp_path, ["peak_sndr,tt,66.5,dB,schematic"])

@@ -71,6 +71,27 @@ def run_one(corner, setting, phase_deg, root, cells=sndr_run.CELLS):
     }
 
 
+def read_one(corner, setting, phase_deg, root):
+    """A run of run_one read back from its folder, for a comparison made after the runs."""
+    spec, design = load_spec(), load_design()
+    name = setting[0]
+    folder = Path(root) / corner / f"{name}_{phase_deg:g}deg" / "run"
+    log = folder / "run.log"
+    if not log.is_file():
+        return {"name": name, "phase": phase_deg, "error": f"{log} not found", "seconds": math.nan}
+    found = spice.errors(log.read_text(errors="replace"))
+    if found or not (folder / sndr.RECORD).is_file():
+        return {"name": name, "phase": phase_deg, "error": (found or ["no bit stream"])[0], "seconds": math.nan}
+    values = sndr.context(spec, design, "short", phase_deg)
+    modulator = spec["modulator"]
+    bits = fft.read_record(folder / sndr.RECORD)
+    spectrum = fft.sndr(bits, float(modulator["fs_hz"]), float(modulator["bw_hz"]), values["sndr"]["tone_bin"])
+    return {
+        "name": name, "phase": phase_deg, "seconds": math.nan, "sndr_db": spectrum.sndr_db,
+        "floor_dbfs": spectrum.signal_dbfs - spectrum.sndr_db, "bits": np.asarray(bits), "folder": folder,
+    }
+
+
 def edge_states(folder, period, start, count):
     """Both differential states at every rising clock edge of the record, interpolated from every time point."""
     table = spice.read_columns(Path(folder) / STATES, ["time", "x1d", "x2d"], exact=True)
@@ -99,13 +120,17 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--root", default=str(ROOT / "build" / "runs" / "solver"))
     parser.add_argument("--cells", default=str(sndr_run.CELLS), help="the modulator's netlist, for a planted fault")
+    parser.add_argument("--read", action="store_true", help="compare the runs already in the root, run nothing")
     args = parser.parse_args(argv)
 
     spec, design = load_spec(), load_design()
     chosen = settings(spec, args.settings)
     jobs = [(setting, phase) for setting in chosen for phase in args.phases]
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda job: run_one(args.corner, job[0], job[1], args.root, Path(args.cells)), jobs))
+    if args.read:
+        results = [read_one(args.corner, setting, phase, args.root) for setting, phase in jobs]
+    else:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            results = list(pool.map(lambda job: run_one(args.corner, job[0], job[1], args.root, Path(args.cells)), jobs))
 
     # compare each setting with the reference, phase by phase
     values = sndr.context(spec, design)
@@ -132,12 +157,19 @@ def main(argv=None):
         if floors:
             found[(name, "mean")] = float(np.mean(floors))
             print(f"{name:<10}{'mean':>7}{'':9}{found[(name, 'mean')]:12.2f}")
-    reference_floor = found.get(("reference", "mean"))
+    # compare the floors over the phases that both settings finished
     for name, _, _ in chosen:
-        if name != "reference" and (name, "mean") in found and reference_floor is not None:
-            difference = found[(name, "mean")] - reference_floor
-            print(f"{name}: mean floor {difference:+.2f} dB against the reference, limit {FLOOR_DB} dB")
-            verdict |= int(abs(difference) > FLOOR_DB)
+        if name == "reference":
+            continue
+        common = [phase for phase in args.phases if "error" not in found[(name, phase)] and ("reference", phase) in found
+                  and "error" not in found[("reference", phase)]]
+        if not common:
+            print(f"{name}: no phase finished at both settings")
+            verdict = 1
+            continue
+        difference = float(np.mean([found[(name, phase)]["floor_dbfs"] - found[("reference", phase)]["floor_dbfs"] for phase in common]))
+        print(f"{name}: mean floor {difference:+.2f} dB against the reference over phases {', '.join(f'{phase:g}' for phase in common)}, limit {FLOOR_DB} dB")
+        verdict |= int(abs(difference) > FLOOR_DB or len(common) < len(args.phases))
     print("qualify: PASS" if verdict == 0 else "qualify: FAIL", flush=True)
     return verdict
 

@@ -282,15 +282,36 @@ def signed_off_sndr(folder=SIGNOFF, corner="tt", row="peak_sndr"):
         if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise ProofError(f"{values}: no row, where and value columns")
         found = [entry["value"] for entry in reader if entry["row"] == row and entry["where"] == corner]
+
+    # Take the corner's own log when signoff kept no value of the row, which it does when a run of another corner
+    # gave none (a solver stop); the log is the same run's.
+    if not found:
+        return logged_sndr(folder, corner)
     if len(found) != 1:
         raise ProofError(f"{values}: {len(found)} values of {row} at {corner}, expected one")
+    return finite(found[0], f"{values}: {row} at {corner}")
+
+
+def finite(text, where):
     try:
-        value = float(found[0])
+        value = float(text)
     except ValueError:
-        raise ProofError(f"{values}: {row} at {corner} is {found[0]!r}, not a number") from None
+        raise ProofError(f"{where} is {text!r}, not a number") from None
     if not math.isfinite(value):
-        raise ProofError(f"{values}: {row} at {corner} is not finite")
+        raise ProofError(f"{where} is not finite")
     return value
+
+
+def logged_sndr(folder, corner, bench="sndr"):
+    """The sndr_db that the bench's command printed at one corner of a sign-off run."""
+    log = Path(folder) / "spec" / bench / corner / "command.log"
+    if not log.is_file():
+        raise ProofError(f"{log} not found, and the run's values.csv holds no value at {corner}")
+    found = [line.split("=", 1)[1].strip() for line in log.read_text(errors="replace").splitlines()
+             if line.split("=", 1)[0].strip() == "sndr_db" and "=" in line]
+    if len(found) != 1:
+        raise ProofError(f"{log}: {len(found)} sndr_db lines, expected one")
+    return finite(found[0], f"{log}: sndr_db")
 
 
 def sndr_agreement(predicted_db, measured_db):
