@@ -190,6 +190,8 @@ The inverter chain of ``tests/cases/inverter_chain.sp`` (twenty logic-size inver
      - 2 ns
      - no stop in 16 cycles (the test)
 
+Whether the chain stops depends on the exact steps that lead into the breakpoint, not on the size of the step. Over the test deck's 16 cycles at plain Gear, it stops at 3 and 5 ns and passes at 2.5, 2.6, 2.8, 3.2, 4 and 6 ns, and at 3 ns it passes when the clock's delay is 15.5 or 16 ns instead of 15.575 ns. At 3 ns, the steps into the second and the third rising edge are the same (3.000 ns, then 1.532 ns onto the breakpoint), and the chain passes the second and stops at the third. It also passes at 3 ns with trtol 1e6 or chgtol 1e-11, which leave the steps to the maximum step and the breakpoints. The last step before every stop seen, in the chain and in the modulator, is delmin / 8 (delmin is 1e-11 times the maximum step), so the last attempts failed to converge rather than being rejected for their truncation error. A stop is therefore a rare event that no setting removes, only moves.
+
 ``tests/test_solver_stops.py`` keeps the chain: it must stop at plain Gear and 3 ns, and pass at the bench's setting. The chain has no ibias node and no noise breakpoints, and on the modulator a shorter step did not lower the stop rate, so the chain's pass is weak evidence. The settings are judged by their stops on the modulator itself, in the runs of this page (short form, tone phase 0 unless named, schematic netlist):
 
 .. list-table::
@@ -338,6 +340,23 @@ A setting is qualified on the circuit against a reference run at Gear, reltol 1e
      - 0.09 %, 0.80 %
 
 The bench's setting fails both tests. Its floor lies 1.14 dB above the reference's over the three phases that both finished, against 0.5 dB, and its states differ from the reference's by up to 1.5 % of full scale by the first recorded cycles, where the bit streams part. The runs save nothing before the record, so the streams may have parted in the settling cycles already. The reference's runs took about three times as long as the bench's (9275 to 9393 s against 2613 to 3202 s on the same loaded machine), which the CI budget cannot hold for every corner and the fault. So the reltol of 5e-4 costs the bench about 1 to 2 dB of SNDR at tt, and the figures of the sign-off are pessimistic by about that much. The rerun setting at 3 ns was started at four phases too, but its runs were stopped by hand (one had stopped at 40.30 us) to free the cores for CI, so it is not qualified. Both stay open under ``review:U4``.
+
+Because the record runs save no state before the record, the states are compared from t = 0 in a second, shorter study. ``python3 doc/scripts/solver_screen.py`` cuts the short-form deck to its first 192 cycles, saves both states from t = 0, samples them where clk starts to rise, and compares each setting with the reference until the sign of x2 first differs (where the decisions part). These runs were made at tt, phase 0, all eight at once on six cores with a CI run on the other two:
+
+==========================================  =======  ============  =================  ==============
+Setting (Gear, gmin 1e-10)                  Seconds  Parting edge  First edge > 0.1 %  Largest before
+==========================================  =======  ============  =================  ==============
+reference: reltol 1e-5, vntol 1e-8, 1 ns    325
+reltol 1e-5, vntol 1e-8, 2 ns               322      140           141                0.07 %
+reltol 5e-5, 2 ns                           228      none by 191   152                0.24 %
+reltol 1e-4, 2 ns                           192      none by 191   128                0.42 %
+reltol 5e-4, trtol 1, 2 ns                  203      none by 191   128                0.45 %
+reltol 2e-4, 2 ns                           169      149           93                 0.70 %
+reltol 5e-4, 2 ns (bench)                   135      133           80                 0.93 %
+reltol 5e-4, vntol 1e-8, 2 ns               129      133           80                 0.93 %
+==========================================  =======  ============  =================  ==============
+
+The last column is the largest difference of x1 or x2 before the decisions part (or by edge 191), as a share of full scale. Every setting agrees with the reference within 0.03 % while both integrators come off the rails (the first 60 edges). Once the loop regulates, a run whose bits still match the reference's sees the same feedback, so the difference of the states is the integral of the solver's error and grows with time. It grows fastest at the bench's reltol of 5e-4, where it passes 0.1 % at edge 80 and reaches 0.93 % before the decisions part at edge 133. vntol does nothing, while trtol 1 at reltol 5e-4 does as much as reltol 1e-4, so the error is the truncation error of the steps that the tolerance allows, not the Newton tolerance. Only reltol 1e-5 at 2 ns stays within 0.1 % until its decisions part, at about the cost of the reference.
 
 Settling
 ~~~~~~~~
