@@ -231,6 +231,10 @@ Whether the chain stops depends on the exact steps that lead into the breakpoint
      - tt at 0, 90, 180 and 270 deg
      - 0, 90 and 180 deg clean; stops at 52.30 us at 270 deg
    * - 2 ns
+     - reltol 1e-4
+     - tt at 0, 90, 180 and 270 deg
+     - stops at 36.67 us (0 deg) and 40.05 us (180 deg); 90 and 270 deg clean
+   * - 2 ns
      - none, the CI run of 1b8080a
      - tt, ss_hot, ff_hot and the tail fault at ff_hot
      - clean
@@ -267,7 +271,7 @@ Whether the chain stops depends on the exact steps that lead into the breakpoint
      - tail fault at ff_hot
      - stops at 0.28 us
 
-"Clean" means all 4224 cycles, and "ended" a run that was stopped by hand with no solver stop. Every affordable setting stops somewhere: with no other option, over the runs above and the cost runs of ``doc/budget.rst``, 2 ns stopped 3 times in about 1.2 ms of simulated time, 2.5 ns 3 times in about 0.4 ms, 1 ns 3 times in about 0.44 ms and 3 ns 2 times in about 0.2 ms, against about 1.4 stops per ms at 3 ns in the longer runs of the last release. A single short-form run (132 us) therefore stops with a probability of roughly 0.3 at 2 ns. The bench runs at 2 ns, which had the fewest stops per ms here and which the inverter chain passes, and reruns at 3 ns. The stops are deterministic, so a CI run of an unchanged design repeats the same stops and reruns. ``review:U6`` stays in ``signoff/pending`` until the cause is removed.
+"Clean" means all 4224 cycles, and "ended" a run that was stopped by hand with no solver stop. Every affordable setting stops somewhere: with no other option, over the runs above and the cost runs of ``doc/budget.rst``, 2 ns stopped 3 times in about 1.2 ms of simulated time, 2.5 ns 3 times in about 0.4 ms, 1 ns 3 times in about 0.44 ms and 3 ns 2 times in about 0.2 ms, and reltol 1e-4 at 2 ns stopped 2 times in about 0.34 ms, against about 1.4 stops per ms at 3 ns in the longer runs of the last release. A single short-form run (132 us) therefore stops with a probability of roughly 0.3 at 2 ns. The bench runs at 2 ns, which had the fewest stops per ms here and which the inverter chain passes, and reruns at 3 ns. The stops are deterministic, so a CI run of an unchanged design repeats the same stops and reruns. ``review:U6`` stays in ``signoff/pending`` until the cause is removed.
 
 Solver qualification
 ~~~~~~~~~~~~~~~~~~~~
@@ -338,8 +342,34 @@ A setting is qualified on the circuit against a reference run at Gear, reltol 1e
      - -73.44 dBFS
      - record cycle 13
      - 0.09 %, 0.80 %
+   * - reltol 1e-4, 2 ns
+     - 0
+     - stopped at 36.67 us
+     - 
+     - 
+     - 
+   * - reltol 1e-4, 2 ns
+     - 90
+     - 69.14 dB
+     - -75.06 dBFS
+     - record cycle 64
+     - 0.05 %, 0.55 %
+   * - reltol 1e-4, 2 ns
+     - 180
+     - stopped at 40.05 us
+     - 
+     - 
+     - 
+   * - reltol 1e-4, 2 ns
+     - 270
+     - 69.12 dB
+     - -75.05 dBFS
+     - before the record
+     - 
 
 The bench's setting fails both tests. Its floor lies 1.14 dB above the reference's over the three phases that both finished, against 0.5 dB, and its states differ from the reference's by up to 1.5 % of full scale by the first recorded cycles, where the bit streams part. The runs save nothing before the record, so the streams may have parted in the settling cycles already. The reference's runs took about three times as long as the bench's (9275 to 9393 s against 2613 to 3202 s on the same loaded machine), which the CI budget cannot hold for every corner and the fault. So the reltol of 5e-4 costs the bench about 1 to 2 dB of SNDR at tt, and the figures of the sign-off are pessimistic by about that much. The rerun setting at 3 ns was started at four phases too, but its runs were stopped by hand (one had stopped at 40.30 us) to free the cores for CI, so it is not qualified. Both stay open under ``review:U4``.
+
+A tighter reltol of 1e-4 (Gear, gmin 1e-10, 2 ns) was run at the same four phases, four at a time with a CI run and two long-form runs on the other cores (load average 8 to 10). It stopped twice, at 36.67 us and 40.05 us, as often as the bench's setting, so it does not lower the stop rate. Its floor lies 0.77 dB above the reference's over the two phases that finished, against 0.5 dB, so it fails too, though by less than the bench's 1.14 to 1.69 dB. Its two finished runs took 3244 and 3366 s, about 1.4 times the bench's under a similar load (see the screen below for a paired figure). The bench therefore keeps reltol 5e-4: a setting that passes both tests costs about the reference's three times, which no CI of the budget can hold, and the cheaper settings measured here fail both.
 
 Because the record runs save no state before the record, the states are compared from t = 0 in a second, shorter study. ``python3 doc/scripts/solver_screen.py`` cuts the short-form deck to its first 192 cycles, saves both states from t = 0, samples them where clk starts to rise, and compares each setting with the reference until the sign of x2 first differs (where the decisions part). These runs were made at tt, phase 0, all eight at once on six cores with a CI run on the other two:
 
