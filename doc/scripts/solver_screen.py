@@ -89,6 +89,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--root", default=str(ROOT / "build" / "runs" / "screen"))
     parser.add_argument("--read", action="store_true", help="compare the runs already in the root, run nothing")
+    parser.add_argument("--keep-reference", action="store_true", help="reuse the reference run already in the root")
     args = parser.parse_args(argv)
 
     spec, design = load_spec(), load_design()
@@ -96,8 +97,15 @@ def main(argv=None):
     if args.read:
         results = [{"name": s[0], "folder": Path(args.root) / args.corner / f"{s[0]}_{args.phase:g}deg" / "run", "seconds": math.nan} for s in chosen]
     else:
+        # run the reference too, unless it is kept from an earlier screen
+        kept = Path(args.root) / args.corner / f"{chosen[0][0]}_{args.phase:g}deg" / "run"
+        if args.keep_reference and not (kept / STATES).is_file():
+            parser.error(f"--keep-reference: {kept / STATES} not found")
+        todo = chosen[1:] if args.keep_reference else chosen
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            results = list(pool.map(lambda s: run_one(args.corner, s, args.phase, args.cycles, args.root), chosen))
+            results = list(pool.map(lambda s: run_one(args.corner, s, args.phase, args.cycles, args.root), todo))
+        if args.keep_reference:
+            results = [{"name": chosen[0][0], "folder": kept, "seconds": math.nan}] + results
 
     # compare every setting with the reference at each rising edge
     values = sndr.context(spec, design)
