@@ -386,7 +386,7 @@ reltol 5e-4, 2 ns (bench)                   135      133           80           
 reltol 5e-4, vntol 1e-8, 2 ns               129      133           80                 0.93 %
 ==========================================  =======  ============  =================  ==============
 
-The last column is the largest difference of x1 or x2 before the decisions part (or by edge 191), as a share of full scale. Three more settings were screened later, one after another on one core with less load beside them, so their times are not comparable with the table's: the trapezoidal rule at reltol 5e-4 (78 s, parting at edge 133, over 0.1 % from edge 72, 1.1 % before parting) and at reltol 2e-4 (93 s, no parting by edge 191, over 0.1 % from edge 96, 0.78 %), and Gear at reltol 5e-4 with trtol 3 (117 s, parting at edge 149, over 0.1 % from edge 94, 0.65 %). Every setting agrees with the reference within 0.03 % while both integrators come off the rails (the first 60 edges). Once the loop regulates, a run whose bits still match the reference's sees the same feedback, so the difference of the states is the integral of the solver's error and grows with time. It grows fastest at the bench's reltol of 5e-4, where it passes 0.1 % at edge 80 and reaches 0.93 % before the decisions part at edge 133. vntol does nothing, while trtol 1 at reltol 5e-4 does as much as reltol 1e-4, so the error is the truncation error of the steps that the tolerance allows, not the Newton tolerance. Only reltol 1e-5 at 2 ns stays within 0.1 % until its decisions part, at about the cost of the reference.
+The last column is the largest difference of x1 or x2 before the decisions part (or by edge 191), as a share of full scale. Three more settings were screened later, one after another on one core with less load beside them, so their times are not comparable with the table's: the trapezoidal rule at reltol 5e-4 (78 s, parting at edge 133, over 0.1 % from edge 72, 1.1 % before parting) and at reltol 2e-4 (93 s, no parting by edge 191, over 0.1 % from edge 96, 0.78 %), and Gear at reltol 5e-4 with trtol 3 (117 s, parting at edge 149, over 0.1 % from edge 94, 0.65 %). Every setting agrees with the reference within 0.03 % while both integrators come off the rails (the first 60 edges). Once the loop regulates, a run whose bits still match the reference's sees the same feedback, so the difference of the states is the integral of the solver's error and grows with time. Among the Gear settings it grows fastest at the bench's reltol of 5e-4, where it passes 0.1 % at edge 80 and reaches 0.93 % before the decisions part at edge 133. vntol does nothing, while trtol 1 at reltol 5e-4 does as much as reltol 1e-4, so the error is the truncation error of the steps that the tolerance allows, not the Newton tolerance. Only reltol 1e-5 at 2 ns stays within 0.1 % until its decisions part, at about the cost of the reference.
 
 Settling
 ~~~~~~~~
