@@ -80,7 +80,20 @@ The runs from ee06b1b to c9cb06f hold the sndr bench of 8704 cycles. The runs of
 
 The short form (128 settling and 4096 recorded cycles, 4224 in all) halves every sndr run, and the bench runs a stopped run once more at its rerun setting instead of up to four times. The CI run of 1b8080a (``bash .ci/run`` on a fresh clone with an empty HOME, all 8 cores) took 5546 s: 82 s for the virtual environment, about 100 s for the tables and netlists, 390.9 s of pytest, 3763 s of spec in the sign-off and 1236 s of faults. It ran beside solver runs of ``doc/modulator.rst`` (four to nine other ngspice runs until about 21:00, load average 12 to 15), so an sndr run took about 40 minutes. Of the five corners, tt, ss_hot and ff_hot finished at the bench's setting, ss_cold stopped at 102 us and finished at the rerun setting, which set the spec's time, and ff_cold stopped at both. The OTA tail fault's run finished at the bench's setting in the 1236 s of the faults check, alone on the machine but for the cost runs above. That run ended with ``SIGNOFF FAIL``, because ff_cold's missing figure left the items ``peak_sndr/schematic`` and ``current/schematic`` without a value and without a pending row, and signoff then keeps no value of either row. Both items now have their rows in ``signoff/pending``, and ``simdeltaclock proof-sndr`` reads the tt figure from the tt run's log when the row kept no value (``doc/proof.rst``).
 
-The sndr runs are deterministic: the same deck stops at the same time on every run. On this machine without other runs, the same sign-off takes about 47 minutes of spec (ss_cold's run to 102 us and its rerun, at about 12 s per us of simulated time) and about 21 minutes of faults, so CI takes about 80 minutes, and about 60 minutes where no corner needs its rerun. ``budget:ci_eight_cores`` stays in ``signoff/pending`` until a run shows 60 minutes. The run on 2 cores (``taskset -c 0,1``) was not made this time. At about 25 minutes a run, two at a time, the five corners with ss_cold's rerun take about 75 minutes and the OTA tail fault about 22 more, so CI would take about 110 minutes on 2 cores, close to the 120 minutes after which a submission cannot land. ``budget:ci_two_cores`` keeps that estimate until it is measured.
+The sndr runs are deterministic: the same deck stops at the same time on every run. On this machine without other runs, the same sign-off takes about 47 minutes of spec (ss_cold's run to 102 us and its rerun, at about 12 s per us of simulated time) and about 21 minutes of faults, so CI takes about 80 minutes, and about 60 minutes where no corner needs its rerun. ``budget:ci_eight_cores`` stays in ``signoff/pending`` until a run shows 60 minutes. The CI run of 7d36e98 on the otherwise idle machine took 4132 s on all 8 cores, with 215 s of pytest. The run on 2 cores was made on 1b5678f, whose design and benches are those of 7d36e98: ``taskset -c 0,1 bash .ci/run`` on a fresh clone with an empty HOME, while four to eight sndr and qualification runs of ``doc/modulator.rst`` ran on the other six cores (load average 7 to 11). It took 7385 s (123 minutes) and exited 0:
+
+========================================  ==========
+Step                                      Time
+========================================  ==========
+virtual environment                       58 s
+tables, loop report and netlists          about 110 s
+pytest (773 tests)                        502 s
+DRC, LVS and extraction of both OTAs      about 30 s
+spec of the modulator                     5121 s
+faults of the modulator                   1608 s
+========================================  ==========
+
+The spec ran the five corners two at a time: tt and ss_hot, then ss_cold and ff_hot, then ss_cold's rerun and ff_cold's two runs, which stop at 102.2 us, 32.1 us and 46.7 us as on every run of this design. The OTA tail fault's run then took the 1608 s of faults on its own. So CI on 2 cores takes about twice the 60 minutes of the budget and passes the 120 minutes after which a submission cannot land. Without the stops, the spec would take three rounds of about 26 minutes. ``budget:ci_two_cores`` holds the measured time.
 
 pytest took 390.9 s in that CI run against 434 s in the runs of c9cb06f, and 249.7 s against 711.8 s when both were run serially on this machine at a load average of 11 to 20. The ngspice runs of the sizing and of the tests now run in threads, one per core, the behavioural loops in forked processes, and OpenBLAS keeps to one thread, which made one behavioural tone four times faster (1.11 s against 0.28 s). The regeneration of ``design/modulator.toml`` in ``tests/test_size.py`` went from 155.9 s to 33.8 s, the 200 ideal ramps of ``tests/test_overload.py`` from 72.6 s to 5.7 s, and the ideal-model test of the first-order Gear fallback (75.6 s) went with the fallback.
 
