@@ -161,7 +161,7 @@ The first whole-modulator transients read 66.6 dB at tt and 61.9 dB at ss_hot wi
    * - U4
      - The bench's tolerance was qualified on the ideal model, whose nodes sit near 0 V, while reltol 5e-4 allows about 0.3 mV of Newton error at the 0.6 V virtual grounds.
      - The settings are qualified on the circuit against reltol 1e-5, vntol 1e-8 and a 1 ns step, on the sampled states until the bit streams part and on the in-band floor over four phases.
-     - ``doc/scripts/solver_qualification.py`` at tt, with its figures in ``doc/modulator.rst`` (Solver qualification). The run is not complete, so the case is pending ``review:U4``.
+     - ``doc/scripts/solver_qualification.py`` at tt over four phases and ``doc/scripts/solver_screen.py`` from t = 0, with their figures in ``doc/modulator.rst`` (Solver qualification). The bench's reltol 5e-4 fails both tests and reltol 1e-4 fails the floor test by less, while the setting that passes costs about three times as much, so the case is pending ``review:U4``.
    * - U5
      - The CI table charged a run as if it had an idle core, 142 s per 1000 cycles against the 219.5 s measured with one process per core, and so came to about 120 minutes on 2 cores at 144 transistors.
      - Costs are taken as CI runs them, the overload ramp starts at -4.5 dBFS, the modulator aims at 100 extracted transistors, and the 2-core time stays a ``budget:`` row until it is met.
