@@ -157,7 +157,7 @@ The first whole-modulator transients read 66.6 dB at tt and 61.9 dB at ss_hot wi
    * - U3
      - One 4096-point record scatters by 1.39 dB (1st percentile 2.76 dB under the mean), so a design at 61.5 dB fails one of five corners about half the time, and a proof against a four-phase mean misses too often.
      - At least 3 dB of margin on the long form at every corner, and the proof judged against the 1st to 99th percentile of behavioural 4096-point records, widened by 3 dB.
-     - The long form exists (``make corners``, ``doc/modulator.rst``) but has not been run at transistor level. The margin on the long form and the percentile proof are pending ``review:U3``.
+     - The long form exists (``make corners``, ``doc/modulator.rst``). Of four long-form runs at tt and ss_hot only one finished, because the others stopped. The long form at every corner, the margin on it and the percentile proof are pending ``review:U3``.
    * - U4
      - The bench's tolerance was qualified on the ideal model, whose nodes sit near 0 V, while reltol 5e-4 allows about 0.3 mV of Newton error at the 0.6 V virtual grounds.
      - The settings are qualified on the circuit against reltol 1e-5, vntol 1e-8 and a 1 ns step, on the sampled states until the bit streams part and on the in-band floor over four phases.

@@ -231,6 +231,10 @@ Whether the chain stops depends on the exact steps that lead into the breakpoint
      - tt at 0, 90, 180 and 270 deg
      - 0, 90 and 180 deg clean; stops at 52.30 us at 270 deg
    * - 2 ns
+     - none, long form (16512 cycles)
+     - tt and ss_hot at 0 and 90 deg
+     - stops at 285.30 us (tt, 0 deg), 136.77 us (tt, 90 deg) and 255.92 us (ss_hot, 0 deg); ss_hot at 90 deg clean to 516 us
+   * - 2 ns
      - reltol 1e-4
      - tt at 0, 90, 180 and 270 deg
      - stops at 36.67 us (0 deg) and 40.05 us (180 deg); 90 and 270 deg clean
@@ -271,7 +275,7 @@ Whether the chain stops depends on the exact steps that lead into the breakpoint
      - tail fault at ff_hot
      - stops at 0.28 us
 
-"Clean" means all 4224 cycles, and "ended" a run that was stopped by hand with no solver stop. Every affordable setting stops somewhere: with no other option, over the runs above and the cost runs of ``doc/budget.rst``, 2 ns stopped 3 times in about 1.2 ms of simulated time, 2.5 ns 3 times in about 0.4 ms, 1 ns 3 times in about 0.44 ms and 3 ns 2 times in about 0.2 ms, and reltol 1e-4 at 2 ns stopped 2 times in about 0.34 ms, against about 1.4 stops per ms at 3 ns in the longer runs of the last release. A single short-form run (132 us) therefore stops with a probability of roughly 0.3 at 2 ns. The bench runs at 2 ns, which had the fewest stops per ms here and which the inverter chain passes, and reruns at 3 ns. The stops are deterministic, so a CI run of an unchanged design repeats the same stops and reruns. ``review:U6`` stays in ``signoff/pending`` until the cause is removed.
+"Clean" means all 4224 cycles, and "ended" a run that was stopped by hand with no solver stop. Every affordable setting stops somewhere: with no other option, over the runs above and the cost runs of ``doc/budget.rst``, 2 ns stopped 3 times in about 1.2 ms of simulated time (and 3 times more in the 1.19 ms of the long-form runs), 2.5 ns 3 times in about 0.4 ms, 1 ns 3 times in about 0.44 ms and 3 ns 2 times in about 0.2 ms, and reltol 1e-4 at 2 ns stopped 2 times in about 0.34 ms, against about 1.4 stops per ms at 3 ns in the longer runs of the last release. A single short-form run (132 us) therefore stops with a probability of roughly 0.3 at 2 ns. The bench runs at 2 ns, which had the fewest stops per ms here and which the inverter chain passes, and reruns at 3 ns. The stops are deterministic, so a CI run of an unchanged design repeats the same stops and reruns. ``review:U6`` stays in ``signoff/pending`` until the cause is removed.
 
 Solver qualification
 ~~~~~~~~~~~~~~~~~~~~
@@ -419,7 +423,18 @@ ss_hot    short   0, 90, 180, 270 deg          67.84, 70.32, 69.22, 70.52 dB    
 ss_hot    long    0, 90 deg                    70.04, 68.69 dB                      69.37    0.95
 ========  ======  ===========================  ===================================  =======  =========
 
-The short form's four records at tt span 4.3 dB, so one short-form figure can lie 2 to 3 dB from the long form's, as the plan's scatter of 1.4 dB a record says. The long form at transistor level (``make corners``) has not been run yet: one long-form run is four times a short one, over two hours on a loaded machine. Its figures, and the comparison of short and long forms at tt and ss_hot, stay open under ``review:U3``.
+The short form's four records at tt span 4.3 dB, so one short-form figure can lie 2 to 3 dB from the long form's, as the plan's scatter of 1.4 dB a record says. The long form was run at transistor level at tt and ss_hot, at 0 and 90 deg, on the design of 1b5678f with the bench's setting (``python -m simdeltaclock.bench.sndr_run --form long --phase P --corner C``, one core each, with CI and solver runs on the other cores). A long-form run takes about two hours of one core there, and three of the four stopped at the bench's setting: tt at 0 deg at 285.30 us, tt at 90 deg at 136.77 us and ss_hot at 0 deg at 255.92 us. Their reruns were stopped by hand because they could not end within the session. ss_hot at 90 deg finished without a stop:
+
+========  ======  ======  =============================  ==================================
+Corner    Form    Phase   Transistor level               Behavioural loop (table above)
+========  ======  ======  =============================  ==================================
+ss_hot    short   0 deg   62.99 dB (CI run of 7d36e98)   67.84 dB
+ss_hot    long    90 deg  63.78 dB, 352.8 uA             68.69 dB
+tt        short   0 deg   66.77 dB (CI run of 7d36e98)   73.78 dB
+tt        long    0, 90   stopped                        70.59, 70.84 dB
+========  ======  ======  =============================  ==================================
+
+At ss_hot the long form reads 0.79 dB above the short form, and the behavioural loop 0.85 dB, so the transistor-level loop sits about 4.9 dB under the behavioural one in both forms. At tt no long-form figure exists. A long-form run of 516 us stops more often than not at the stop rate of the bench, so ``make corners`` rarely gives all ten figures. The long form at every corner, its 3 dB margin and the percentile proof stay open under ``review:U3``.
 
 The OTA tail fault
 ------------------
