@@ -38,7 +38,7 @@ modulator      the top cell                                                     
 
 The fingers are those of the schematic, from ``simdeltaclock logic``. Each finger is one transistor after extraction. The OTAs extract to 40 and 42 transistors (``doc/ota.rst``) and the other cells hold 62 fingers, so the whole modulator will extract to about 144 transistors, over the budget of 130 of the plan. This stays open in ``signoff/pending`` under ``review:T5``.
 
-A redraw of both OTAs was tried in which every device takes the fewest fingers of at most 20 um and each mirror is set by width, corrected for the threshold of its own finger width. Its OTAs extract to 33 and 29 transistors (about 124 for the modulator), draw 294.5 uA together at tt, pass every OTA row, DRC and LVS, and its sndr runs gave a figure at all five corners without a stop in the CI run of 6bf1336 (tt 68.73 dB, ss_hot 63.35 dB, ss_cold 68.54 dB, ff_hot 67.09 dB, ff_cold 69.37 dB, 346 to 390 uA). Its planted quarter tail, one finger of 3.94 um and then one of 4.35 um (5.0 of the tail's 20.5 uA at ff_hot in an .op of the mirror alone), left the loop without a tone, so the fault's sndr run gave no figure and the faults check failed. Its sizing also made pytest take 553 s on 8 cores against 215 s. The redraw is therefore not part of this design, and how the fault must be planted on it stays open with ``review:T5``.
+A redraw of both OTAs was tried in which every device takes the fewest fingers of at most 20 um and each mirror is set by width, corrected for the threshold of its own finger width. Its OTAs extract to 33 and 29 transistors (about 124 for the modulator), draw 294.5 uA together at tt, pass every OTA row, DRC and LVS, and its sndr runs gave a figure at all five corners without a stop in the CI run of 6bf1336, a commit of that redraw that was not merged (tt 68.73 dB, ss_hot 63.35 dB, ss_cold 68.54 dB, ff_hot 67.09 dB, ff_cold 69.37 dB, 346 to 390 uA). Its planted quarter tail, one finger of 3.94 um and then one of 4.35 um (5.0 of the tail's 20.5 uA at ff_hot in an .op of the mirror alone), left the loop without a tone, so the fault's sndr run gave no figure and the faults check failed. Its sizing also made pytest take 553 s on 8 cores against 215 s. The redraw is therefore not part of this design, and how the fault must be planted on it stays open with ``review:T5``.
 
 How the cells are wired
 -----------------------
