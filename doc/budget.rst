@@ -92,7 +92,7 @@ faults of the modulator                   1608 s
 the rest                                  96 s
 ========================================  ==========
 
-The rest is the tables, the loop report, the netlists and layouts, the OTAs' DRC, LVS and extraction (which signoff runs beside the spec), the oscillator's sign-off and the proof. The spec ran the five corners two at a time: tt and ss_hot, then ss_cold and ff_hot, then ss_cold's rerun and ff_cold's two runs, which stop at 102.2 us, 32.1 us and 46.7 us as on every run of this design. The OTA tail fault's run then took the 1608 s of faults on its own. So CI on 2 cores takes about twice the 60 minutes of the budget and passes the 120 minutes after which a submission cannot land. Without the stops, the spec would take three rounds of about 26 minutes. ``budget:ci_two_cores`` holds the measured time.
+The rest is the tables, the loop report, the netlists and layouts, the OTAs' DRC, LVS and extraction (which signoff runs beside the spec), the oscillator's sign-off and the proof. The spec ran the five corners two at a time: tt and ss_hot, then ss_cold and ff_hot, then ss_cold's rerun and ff_cold's two runs, which stop at 102.2 us, 32.1 us and 46.7 us as on every run of this design. The OTA tail fault's run then took the 1608 s of faults on its own. So CI on 2 cores takes about twice the 60 minutes of the budget and exceeds the 120 minutes after which a submission cannot land. Without the stops, the spec would take three rounds of about 26 minutes. ``budget:ci_two_cores`` holds the measured time.
 
 pytest took 390.9 s in that CI run against 434 s in the runs of c9cb06f, and 249.7 s against 711.8 s when both were run serially on this machine at a load average of 11 to 20. The ngspice runs of the sizing and of the tests now run in threads, one per core, the behavioural loops in forked processes, and OpenBLAS keeps to one thread, which made one behavioural tone four times faster (1.11 s against 0.28 s). The regeneration of ``design/modulator.toml`` in ``tests/test_size.py`` went from 155.9 s to 33.8 s, the 200 ideal ramps of ``tests/test_overload.py`` from 72.6 s to 5.7 s, and the ideal-model test of the first-order Gear fallback (75.6 s) went with the fallback.
 

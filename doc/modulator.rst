@@ -38,7 +38,7 @@ modulator      the top cell                                                     
 
 The fingers are those of the schematic, from ``simdeltaclock logic``. Each finger is one transistor after extraction. The OTAs extract to 40 and 42 transistors (``doc/ota.rst``) and the other cells hold 62 fingers, so the whole modulator will extract to about 144 transistors, over the budget of 130 of the plan. This stays open in ``signoff/pending`` under ``review:T5``.
 
-A redraw of both OTAs was tried in which every device takes the fewest fingers of at most 20 um and each mirror is set by width, corrected for the threshold of its own finger width. Its OTAs extract to 33 and 29 transistors (about 124 for the modulator), draw 294.5 uA together at tt, pass every OTA row, DRC and LVS, and its sndr runs gave a figure at all five corners without a stop in the CI run of 6bf1336, a commit of that redraw that was not merged (tt 68.73 dB, ss_hot 63.35 dB, ss_cold 68.54 dB, ff_hot 67.09 dB, ff_cold 69.37 dB, 346 to 390 uA). Its planted quarter tail, one finger of 3.94 um and then one of 4.35 um (5.0 of the tail's 20.5 uA at ff_hot in an .op of the mirror alone), left the loop without a tone, so the fault's sndr run gave no figure and the faults check failed. Its sizing also made pytest take 553 s on 8 cores against 215 s. The redraw is therefore not part of this design, and how the fault must be planted on it stays open with ``review:T5``.
+A redraw of both OTAs was tried in which every device takes the fewest fingers of at most 20 um and each mirror is set by width, corrected for the threshold of its own finger width. Its OTAs extract to 33 and 29 transistors (about 124 for the modulator), draw 294.5 uA together at tt, and pass every OTA row (a sign-off run on a copy of ``signoff/modulator.toml`` that held only the two OTAs), DRC and LVS. Its sndr runs gave a figure at all five corners without a stop in the CI run of 6bf1336, a commit of that redraw that was not merged (tt 68.73 dB, ss_hot 63.35 dB, ss_cold 68.54 dB, ff_hot 67.09 dB, ff_cold 69.37 dB, 346 to 390 uA). Its planted quarter tail, one finger of 3.94 um (in the faults check of that CI run) and then one of 4.35 um (5.0 of the tail's 20.5 uA at ff_hot in an .op of the mirror alone, in one run of the bench at ff_hot on that netlist), left the loop without a tone, so the fault's sndr run gave no figure and the faults check failed. Its sizing also made pytest take 553 s on 8 cores in that CI run, against 215 s in the idle CI run of 7d36e98. The redraw is therefore not part of this design, and how the fault must be planted on it stays open with ``review:T5``.
 
 How the cells are wired
 -----------------------
@@ -375,7 +375,7 @@ A setting is qualified on the circuit against a reference run at Gear, reltol 1e
 
 The bench's setting fails both tests. Its floor lies 1.14 dB above the reference's over the three phases that both finished, against 0.5 dB, and its states differ from the reference's by up to 1.5 % of full scale by the first recorded cycles, where the bit streams part. The runs save nothing before the record, so the streams may have parted in the settling cycles already. The reference's runs took about three times as long as the bench's (9275 to 9393 s against 2613 to 3202 s on the same loaded machine), which the CI budget cannot hold for every corner and the fault. So the reltol of 5e-4 costs the bench about 1 to 2 dB of SNDR at tt, and the figures of the sign-off are pessimistic by about that much. The rerun setting at 3 ns was started at four phases too, but its runs were stopped by hand (one had stopped at 40.30 us) to free the cores for CI, so it is not qualified. Both stay open under ``review:U4``.
 
-A tighter reltol of 1e-4 (Gear, gmin 1e-10, 2 ns) was run at the same four phases, four at a time with a CI run and two long-form runs on the other cores (load average 8 to 10). It stopped twice, at 36.67 us and 40.05 us, as often as the bench's setting, so it does not lower the stop rate. Its floor lies 0.77 dB above the reference's over the two phases that finished, against 0.5 dB, so it fails too, though by less than the bench's 1.14 to 1.69 dB. Its two finished runs took 3244 and 3366 s, about 1.4 times the bench's under a similar load. Timed as whole processes in turn on one pinned core, three runs of each on the screen's 192-cycle deck below (tt, phase 0, load average 7 to 9 on the 8 cores), reltol 1e-4 took 143.8 to 157.1 s against 86.7 to 93.0 s for the bench's setting, a ratio of 1.68 (1.59 to 1.81 pair by pair). The bench therefore keeps reltol 5e-4: a setting that passes both tests costs about the reference's three times, which no CI of the budget can hold, and the cheaper settings measured here fail both.
+A tighter reltol of 1e-4 (Gear, gmin 1e-10, 2 ns) was run at the same four phases, four at a time with a CI run and two long-form runs on the other cores (load average 8 to 10). It stopped twice, at 36.67 us and 40.05 us, as often as the bench's setting, so it does not lower the stop rate. Its floor lies 0.77 dB above the reference's over the two phases that finished, against 0.5 dB, so it fails too, though by less than the bench's 1.14 to 1.69 dB. Its two finished runs took 3244 and 3366 s, but the bench's runs of the table were made under another load, so the two are not compared. Timed as whole processes in turn on one pinned core, three runs of each on the screen's 192-cycle deck below (tt, phase 0, load average 7 to 9 on the 8 cores), reltol 1e-4 took 143.8 to 157.1 s against 86.7 to 93.0 s for the bench's setting, a ratio of 1.68 (1.59 to 1.81 pair by pair). The bench therefore keeps reltol 5e-4: a setting that passes both tests costs about the reference's three times, which no CI of the budget can hold, and the cheaper settings measured here fail both.
 
 Because the record runs save no state before the record, the states are compared from t = 0 in a second, shorter study. ``python3 doc/scripts/solver_screen.py`` cuts the short-form deck to its first 192 cycles, saves both states from t = 0, samples them where clk starts to rise, and compares each setting with the reference until the sign of x2 first differs (where the decisions part). These runs were made at tt, phase 0, all eight at once on six cores with a CI run on the other two:
 
