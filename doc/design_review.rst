@@ -30,7 +30,7 @@ R10    serious   The start-up bench needed 32k to 64k cycles per corner.        
 R11    minor     The jitter loss from two decorrelated runs was negative in a third of       Loss computed within one run from the applied edge offsets     pending ``review:R11``
                  runs.
 R12    minor     The flip-flop and DAC inverter add 0.1 to 0.3 ns to the Ts/2 delay.         Delay taken from the extracted netlist                         ``simdeltaclock logic`` on the schematic (``doc/loop.rst``);
-                                                                                                                                                    the extracted delay pending ``review:R12``
+                                                                                                                                                            the extracted delay pending ``review:R12``
 R13    minor     Lee's criterion costs about 2.7 dB of SQNR.                                 (1 - z^-1)^2 by default, bounded NTF as an option              ``tests/test_loop_ntf.py``
 R14    minor     rppd rises at hot and wcs, so resistor noise takes 62 % of the budget at    Noise budget at every corner                                   the budget table of ``simdeltaclock size``
                  ff_hot.                                                                                                                                    (``doc/sizing.rst``), ``tests/test_budget.py``
@@ -178,6 +178,10 @@ The first whole-modulator transients read 66.6 dB at tt and 61.9 dB at ss_hot wi
      - The plan named ss_hot and ss_cold for the RC extremes and ss_hot for the tail fault.
      - The plan's corner words follow the measured corners: smallest RC at ff_cold, largest at ff_hot, tail fault at ff_hot.
      - ``doc/sizing.rst`` (corner table) and the row ``peak_sndr_fault`` at ff_hot.
+   * - U9
+     - The pages gave OTA margins of an ideal integrator network, no load on out, no duty cycle of clk, and 3 dB at ss_hot.
+     - They say what the testbench leaves out and what read below 60 dB.
+     - ``doc/ota.rst``, ``doc/modulator.rst``
 
 Mutation draw
 -------------

@@ -6,17 +6,26 @@ The modulator is one netlist of nine cells, each rendered from a Jinja2 template
 Ports
 -----
 
-=============  =========  ==========================================================
+=============  =========  ================================================================================
 Port           Direction  Description
-=============  =========  ==========================================================
+=============  =========  ================================================================================
 inp, inn       input      differential analog input, common mode at vcm
-clk            input      32 MHz clock, CMOS levels
-out            output     bit stream, high for +1, valid from the falling edge of clk
+clk            input      32 MHz clock, CMOS levels, 50 % high time
+out            output     bit stream, high for +1, valid from the falling edge of clk, also drives the DAC
 vrefp, vrefn   input      DAC reference levels, 0.9 V and 0.3 V
 vcm            input      common-mode reference, 0.6 V
 ibias          input      bias current, 10 uA sunk into the block
 vdd, vss       supply     1.08 to 1.32 V, and vss taps the substrate
-=============  =========  ==========================================================
+=============  =========  ================================================================================
+
+out is the retimed bit r itself, and the same node drives the DAC (How the cells are wired). A load on out slows r,
+and with it the DAC's edges, so it adds to the loop's delay. Every figure on this page is measured with nothing on
+out, so you must buffer out at the pin with one minimum gate.
+
+The falling edge of clk starts the DAC pulse and ends the k0 pulse, so the loop's delay and the k0 pulse follow the
+duty cycle. Every sndr figure is measured at 50 % high time. The window of duty cycles that the loop tolerates is not
+derived yet (review T2), and at 55 % high one short-form record at tt, with the extracted OTAs and ordinary sources
+(Results at five corners), has already read below the specification's 60 dB (review U9).
 
 Cells
 -----
@@ -379,18 +388,18 @@ A tighter reltol of 1e-4 (Gear, gmin 1e-10, 2 ns) was run at the same four phase
 
 Because the record runs save no state before the record, the states are compared from t = 0 in a second, shorter study. ``python3 doc/scripts/solver_screen.py`` cuts the short-form deck to its first 192 cycles, saves both states from t = 0, samples them where clk starts to rise, and compares each setting with the reference until the sign of x2 first differs (where the decisions part). These runs were made at tt, phase 0, all eight at once on six cores with a CI run on the other two:
 
-==========================================  =======  ============  =================  ==============
+==========================================  =======  ============  ==================  ==============
 Setting (Gear, gmin 1e-10)                  Seconds  Parting edge  First edge > 0.1 %  Largest before
-==========================================  =======  ============  =================  ==============
+==========================================  =======  ============  ==================  ==============
 reference: reltol 1e-5, vntol 1e-8, 1 ns    325
-reltol 1e-5, vntol 1e-8, 2 ns               322      140           141                0.07 %
-reltol 5e-5, 2 ns                           228      none by 191   152                0.24 %
-reltol 1e-4, 2 ns                           192      none by 191   128                0.42 %
-reltol 5e-4, trtol 1, 2 ns                  203      none by 191   128                0.45 %
-reltol 2e-4, 2 ns                           169      149           93                 0.70 %
-reltol 5e-4, 2 ns (bench)                   135      133           80                 0.93 %
-reltol 5e-4, vntol 1e-8, 2 ns               129      133           80                 0.93 %
-==========================================  =======  ============  =================  ==============
+reltol 1e-5, vntol 1e-8, 2 ns               322      140           141                 0.07 %
+reltol 5e-5, 2 ns                           228      none by 191   152                 0.24 %
+reltol 1e-4, 2 ns                           192      none by 191   128                 0.42 %
+reltol 5e-4, trtol 1, 2 ns                  203      none by 191   128                 0.45 %
+reltol 2e-4, 2 ns                           169      149           93                  0.70 %
+reltol 5e-4, 2 ns (bench)                   135      133           80                  0.93 %
+reltol 5e-4, vntol 1e-8, 2 ns               129      133           80                  0.93 %
+==========================================  =======  ============  ==================  ==============
 
 The last column is the largest difference of x1 or x2 before the decisions part (or by edge 191), as a share of full scale. Three more settings were screened later, one after another on one core with less load beside them, so their times are not comparable with the table's: the trapezoidal rule at reltol 5e-4 (78 s, parting at edge 133, over 0.1 % from edge 72, 1.1 % before parting) and at reltol 2e-4 (93 s, no parting by edge 191, over 0.1 % from edge 96, 0.78 %), and Gear at reltol 5e-4 with trtol 3 (117 s, parting at edge 149, over 0.1 % from edge 94, 0.65 %). Every setting agrees with the reference within 0.03 % while both integrators come off the rails (the first 60 edges). Once the loop regulates, a run whose bits still match the reference's sees the same feedback, so the difference of the states is the integral of the solver's error and grows with time. Among the Gear settings it grows fastest at the bench's reltol of 5e-4, where it passes 0.1 % at edge 80 and reaches 0.93 % before the decisions part at edge 133. vntol does nothing, while trtol 1 at reltol 5e-4 does as much as reltol 1e-4, so the error is the truncation error of the steps that the tolerance allows, not the Newton tolerance. Only reltol 1e-5 at 2 ns stays within 0.1 % until its decisions part, at about the cost of the reference.
 
@@ -507,6 +516,6 @@ The figures below are from the sign-off run of CI on commit 1b8080a (``bash .ci/
      - 
      - both stopped, the bench's at 32.08 us and the rerun at 46.67 us
 
-ff_cold gave no figure: both its runs stopped, so ``peak_sndr`` and ``current`` fail there and stay in ``signoff/pending`` (``review:U6``). ss_hot is the tightest corner, 3.0 dB over the limit before any noise is added, and one short-form record scatters by about 1.4 dB (Short and long forms). The hand run of the last release's long deck gave 61.88 dB at ss_hot.
+ff_cold gave no figure: both its runs stopped, so ``peak_sndr`` and ``current`` fail there and stay in ``signoff/pending`` (``review:U6``). ss_hot is the tightest corner. Its figure above is 3.0 dB over the limit, but it is of the schematic with ideal sources and no noise. With both OTAs extracted, the input, the references and vcm driven through ordinary source impedances and decoupling, clk from a kit buffer, a kit flip-flop on out, and the loop filter's device noise added from .noise, a short-form record at ss_hot and -6 dBFS has already read below 60 dB (review U9). At ss_hot the margin therefore lies within the scatter of one short-form record, about 1.4 dB (Short and long forms). The hand run of the last release's long deck gave 61.88 dB at ss_hot.
 
 Every corner that gave a figure draws 340 to 381 uA, under the specification's 600 uA. The swings are peaks of the differential output over the record, well inside each OTA's linear range (``doc/sizing.rst``).

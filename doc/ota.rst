@@ -34,7 +34,8 @@ Requirements
 The first reference thesis (Wideband Analog-to-Digital Converter Design for Power Amplifiers Linearization, section
 III.5) asks for at least 40 dB of DC gain and a gain-bandwidth of 2 pi fs in rad/s. The loop asks more of the second
 OTA, whose response sits in series with the a2 and k0 paths (``doc/loop.rst``). These rows of
-``signoff/modulator.toml`` must hold at every corner on the extracted netlist, each OTA with its own integrator's load:
+``signoff/modulator.toml`` must hold at every corner on the extracted netlist, in the testbench below, which loads
+each OTA with its own integrator's network drawn from ideal elements:
 
 =============================  ========  ========  ====================================================
 Row (ota1\_, ota2\_)           ota1      ota2      Figure
@@ -58,12 +59,15 @@ Testbench
 
 The testbench (``templates/benches/ota.sp.j2``, rendered as ``build/benches/ota1.sp`` and ``ota2.sp``) places the OTA
 in its integrator with the values of ``design/modulator.toml``: for ota1 Rin and Rdac from each virtual ground, C1
-back from each output, 0.2 pF of wiring and the coupling resistor of the second integrator to vcm at each output;
-for ota2 Rc, Rdac2 and both k0 resistors from each virtual ground, C2 back from each output and 0.2 pF at each
-output for the comparator and its wiring. The loop is opened at the OTA's gates by 1 MH inductors, so the open-loop
-gain and the loop gain are read in one .ac run, and the phase margin is read at the last 0 dB crossing of the loop
-gain. The common-mode loop gain T comes from the response H of the output common mode to the vcm pin alone, as
-T = H / (1 - H). The input noise density is read at 100 kHz from .noise.
+back from each output, 0.2 pF of wiring and the coupling resistor of the second integrator to vcm at each output; for
+ota2 Rc, Rdac2 and both k0 resistors from each virtual ground, C2 back from each output and 0.2 pF at each output for
+the comparator and its wiring. These resistors and capacitors are ideal elements of the design file's values, so the
+testbench leaves out the capacitance of the rppd strings that the integrators draw. The loop is opened at the OTA's
+gates by 1 MH inductors, so the open-loop gain and the loop gain are read in one .ac run, and the phase margin is read
+at the last 0 dB crossing of the loop gain. The common-mode loop gain T comes from the response H of the output common
+mode to the vcm pin alone, as T = H / (1 - H). The common-mode run keeps the loop opened at the gates, so it leaves
+out the common-mode path through the integrating capacitors into the pair. The input noise density is read at 100 kHz
+from .noise.
 
 A resistor across each integrating capacitor closes the loop at DC. It is 40 times the resistance at the virtual
 ground, so the OTA's input offset reaches the outputs 41 times larger. It was 10 MOhm, which multiplied the offset by
@@ -140,11 +144,18 @@ ff_hot    52.0        75.6      76.1              73.0         0.5        125.9 
 ff_cold   55.4        139.7     66.4              64.7         -7.1       124.2       34.8
 ========  ==========  ========  ================  ===========  =========  ==========  ==================
 
-Every row holds at every corner. The least margins are the first OTA's phase margins at ff_cold, 2.2 and 1.3
-degrees above 60. Over 30 mismatch seeds at tt the output common mode stayed between -6.9 and +7.5 mV for ota1
-(3.4 mV rms) and between -24.6 and +5.8 mV for ota2 (6.2 mV rms), and the phase margin between 68.9 and 69.7 and
-between 71.4 and 72.3 degrees. The first OTA's noise over the band is 21.9 to 38.4 nV/rtHz against
-the 44.8 to 56.9 nV/rtHz that the budget leaves it (``doc/sizing.rst``).
+Every row holds at every corner in this testbench. In the integrators as drawn the margins are lower (review U9).
+With the integrators' own rppd strings and cap_cmim in place of the ideal network, both OTAs' phase margins fall
+below 60 degrees at ff_cold. With both integrators closed as the modulator wires them, both OTAs' common-mode phase
+margins fall below 60 degrees at ff_cold, and the second OTA's at four of the five corners. No row of the
+specification rests on these margins, but you must not judge the integrators' damping or the second OTA's excess
+delay from the table, because both are worse in the integrator than the table gives.
+
+In this testbench the least margins are the first OTA's phase margins at ff_cold, 2.2 and 1.3 degrees above 60. Over
+30 mismatch seeds at tt the output common mode stayed between -6.9 and +7.5 mV for ota1 (3.4 mV rms) and between -24.6
+and +5.8 mV for ota2 (6.2 mV rms), and the phase margin between 68.9 and 69.7 and between 71.4 and 72.3 degrees. The
+first OTA's noise over the band is 21.9 to 38.4 nV/rtHz against the 44.8 to 56.9 nV/rtHz that the budget leaves it
+(``doc/sizing.rst``).
 
 The cells are 44.5 x 72.1 um (3211 um2) and 40.5 x 60.2 um (2445 um2). Each extracts to 40 and 42 transistors, one
 per finger and the two dummies of the input quad, against the about 26 each that review T5 asked for, because the
