@@ -19,13 +19,14 @@ vdd, vss       supply     1.08 to 1.32 V, and vss taps the substrate
 =============  =========  ================================================================================
 
 out is the retimed bit r itself, and the same node drives the DAC (How the cells are wired). A load on out slows r,
-and with it the DAC's edges, so it adds to the loop's delay. Every figure on this page is measured with nothing on
-out, so you must buffer out at the pin with one minimum gate.
+and with it the DAC's edges, so it adds to the loop's delay. The sndr and retime benches leave out unloaded, so you
+must buffer out at the pin with one minimum gate.
 
 The falling edge of clk starts the DAC pulse and ends the k0 pulse, so the loop's delay and the k0 pulse follow the
 duty cycle. Every sndr figure is measured at 50 % high time. The window of duty cycles that the loop tolerates is not
-derived yet (review T2), and at 55 % high one short-form record at tt, with the extracted OTAs and ordinary sources
-(Results at five corners), has already read below the specification's 60 dB (review U9).
+derived yet (review T2). At 55 % high, one short-form record at tt with the extracted OTAs and ordinary sources
+(Results at five corners) has already read below the specification's 60 dB, in runs made outside the project's
+benches and not repeated by them (review U9).
 
 Cells
 -----
@@ -516,6 +517,6 @@ The figures below are from the sign-off run of CI on commit 1b8080a (``bash .ci/
      - 
      - both stopped, the bench's at 32.08 us and the rerun at 46.67 us
 
-ff_cold gave no figure: both its runs stopped, so ``peak_sndr`` and ``current`` fail there and stay in ``signoff/pending`` (``review:U6``). ss_hot is the tightest corner. Its figure above is 3.0 dB over the limit, but it is of the schematic with ideal sources and no noise. With both OTAs extracted, the input, the references and vcm driven through ordinary source impedances and decoupling, clk from a kit buffer, a kit flip-flop on out, and the loop filter's device noise added from .noise, a short-form record at ss_hot and -6 dBFS has already read below 60 dB (review U9). At ss_hot the margin therefore lies within the scatter of one short-form record, about 1.4 dB (Short and long forms). The hand run of the last release's long deck gave 61.88 dB at ss_hot.
+ff_cold gave no figure: both its runs stopped, so ``peak_sndr`` and ``current`` fail there and stay in ``signoff/pending`` (``review:U6``). ss_hot is the tightest corner. Its figure above is 3.0 dB over the limit, but it is of the schematic with ideal sources and no noise. With both OTAs extracted, the input, the references and vcm driven through ordinary source impedances and decoupling, clk from a kit buffer, a kit flip-flop on out, and the loop filter's device noise added from .noise, a short-form record at ss_hot and -6 dBFS has already read below 60 dB, in runs made outside the project's benches and not repeated by them (review U9). At ss_hot the margin therefore lies within the scatter of one short-form record, about 1.4 dB (Short and long forms). The hand run of the last release's long deck gave 61.88 dB at ss_hot.
 
 Every corner that gave a figure draws 340 to 381 uA, under the specification's 600 uA. The swings are peaks of the differential output over the record, well inside each OTA's linear range (``doc/sizing.rst``).

@@ -144,12 +144,13 @@ ff_hot    52.0        75.6      76.1              73.0         0.5        125.9 
 ff_cold   55.4        139.7     66.4              64.7         -7.1       124.2       34.8
 ========  ==========  ========  ================  ===========  =========  ==========  ==================
 
-Every row holds at every corner in this testbench. In the integrators as drawn the margins are lower (review U9).
-With the integrators' own rppd strings and cap_cmim in place of the ideal network, both OTAs' phase margins fall
-below 60 degrees at ff_cold. With both integrators closed as the modulator wires them, both OTAs' common-mode phase
-margins fall below 60 degrees at ff_cold, and the second OTA's at four of the five corners. No row of the
-specification rests on these margins, but you must not judge the integrators' damping or the second OTA's excess
-delay from the table, because both are worse in the integrator than the table gives.
+Every row holds at every corner in this testbench. In the integrators as drawn the margins are lower, in runs of
+the extracted OTAs made outside the project's benches and not repeated by them (review U9). With the integrators' own
+rppd strings and cap_cmim in place of the ideal network, both OTAs' phase margins fall below 60 degrees at ff_cold.
+With both integrators closed as the modulator wires them, both OTAs' common-mode phase margins fall below 60 degrees
+at ff_cold, and the second OTA's at four of the five corners. No row of the specification rests on these margins, but
+you must not judge the integrators' damping or the second OTA's excess delay from the table, because the lower
+margins make the damping less and the delay longer than the table's margins imply.
 
 In this testbench the least margins are the first OTA's phase margins at ff_cold, 2.2 and 1.3 degrees above 60. Over
 30 mismatch seeds at tt the output common mode stayed between -6.9 and +7.5 mV for ota1 (3.4 mV rms) and between -24.6
