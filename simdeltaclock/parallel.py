@@ -3,6 +3,7 @@
 import multiprocessing
 import os
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
 
 # Import the numerical modules once in the fork server. A worker forked from it starts in milliseconds, where a
 # fresh interpreter takes seconds to load numpy and scipy.
@@ -52,5 +53,14 @@ def processes(calls):
     # Fork the workers from a server that holds no threads, because a pool of ngspice runs may be alive here.
     context = multiprocessing.get_context("forkserver")
     context.set_forkserver_preload(PRELOAD)
+    earlier = {child.pid for child in multiprocessing.active_children()}
     with ProcessPoolExecutor(min(cores(), len(calls)), mp_context=context) as pool:
-        return collected(pool, calls)
+        try:
+            return collected(pool, calls)
+        except BrokenProcessPool:
+            # Kill the pool's own workers before the shutdown joins them. Python 3.11 can leave a worker running
+            # after it marks the pool broken, and its shutdown then waits for that worker forever.
+            for child in multiprocessing.active_children():
+                if child.pid not in earlier:
+                    child.kill()
+            raise

@@ -1,6 +1,7 @@
 """Parallel runs"""
 
 import math
+import multiprocessing
 import os
 import time
 from concurrent.futures.process import BrokenProcessPool
@@ -48,3 +49,4 @@ def test_crashed_process_fails():
     print("a worker that exits without a result", flush=True)
     with pytest.raises(BrokenProcessPool):
         parallel.processes([partial(os._exit, 3), partial(int, "2")])
+    assert multiprocessing.active_children() == []
